@@ -1,5 +1,6 @@
 import argparse
 import csv
+import io
 import math
 import os
 import sys
@@ -21,6 +22,14 @@ LOAD_TOLERANCE = 0.01  # relative
 LOAD_WINDOW_OFFSET_V = -0.1e-3
 TARGET_V = divider.VOUT_NOMINAL_V + LOAD_WINDOW_OFFSET_V
 
+# SHORTED DIES
+# A die reading within this of 0 V or of its VIN is shorted and is rejected alone. Further below
+# 0 V or above VIN no die can read, so the file is refused (a column in mV, a swapped sign).
+SHORT_BAND_V = 0.05
+
+# A target exactly between two codes can miss half a step by a few ulp.
+ROUNDING = 1e-9
+
 COLUMNS = ("die", "vin_v", "temp_c", "load_a", "code", "vout_v")
 OUTPUT_COLUMNS = ("die", "code", "vout_predicted_v", "status", "reason")
 
@@ -35,22 +44,46 @@ def predicted_outputs(vout_measured, code_measured):
     return [feedback_v / divider.ratio(code) for code in range(divider.CODES)]
 
 
+def die_step(vout_measured, code_measured):
+    """Output change of one code on this die: 0.2 % of its output at the middle code."""
+    return divider.LSB_FRACTION * predicted_outputs(vout_measured, code_measured)[divider.CODE_NOMINAL]
+
+
 def choose_code(vout_measured, code_measured, target_v=TARGET_V):
     """Return (code, predicted output, reason); code is None for a rejected die."""
+    if not vout_measured > 0.0:
+        raise ValueError(f"a reading of {vout_measured} V cannot be scaled to another code")
     predicted = predicted_outputs(vout_measured, code_measured)
     errors = [abs(v - target_v) for v in predicted]
     best = min(range(divider.CODES), key=errors.__getitem__)
-    half_lsb = 0.5 * divider.LSB_FRACTION * divider.VOUT_NOMINAL_V
+    half_step = 0.5 * die_step(vout_measured, code_measured)
 
-    if errors[best] <= half_lsb:
+    if errors[best] <= half_step * (1.0 + ROUNDING):
         return best, predicted[best], ""
 
     needed = target_v / predicted[divider.CODE_NOMINAL] - 1.0
-    if best == 0 or best == divider.CODES - 1:
-        reason = f"outside the trim span: needs {100 * needed:+.2f} % at code {divider.CODE_NOMINAL}"
-    else:
-        reason = f"best code {best} leaves {1e3 * errors[best]:.2f} mV, more than half an LSB"
+    reason = (
+        f"outside the trim span: needs {100 * needed:+.2f} % at code {divider.CODE_NOMINAL}, "
+        f"code {best} leaves {1e3 * errors[best]:.2f} mV"
+    )
     return None, predicted[best], reason
+
+
+def short_reason(vin, vout):
+    """Why a die reads as shorted, or an empty string."""
+    if abs(vout) <= SHORT_BAND_V:
+        return f"output shorted: reads {vout} V"
+    if vout >= vin - SHORT_BAND_V:
+        return f"pass device shorted: reads {vout} V at VIN {vin} V"
+    return ""
+
+
+def trim_die(vin, code_measured, vout_measured, target_v=TARGET_V):
+    """Return (code, predicted output, reason) for one reading; code and output are None when rejected."""
+    reason = short_reason(vin, vout_measured)
+    if reason:
+        return None, None, reason
+    return choose_code(vout_measured, code_measured, target_v)
 
 
 # TESTER FILE
@@ -64,16 +97,40 @@ def _number(text, column, line):
     return value
 
 
+def _text(path):
+    with open(path, "rb") as handle:
+        data = handle.read()
+    if not data:
+        raise TesterFileError("empty file")
+    nul = data.find(b"\0")
+    if nul >= 0:
+        raise TesterFileError(f"NUL byte at offset {nul}, so this is not UTF-8 text (UTF-16?)")
+    try:
+        text = data.decode("utf-8-sig")
+    except UnicodeDecodeError as error:
+        raise TesterFileError(f"not UTF-8 text: byte {data[error.start]:#04x} at offset {error.start}") from None
+    if not text.endswith("\n"):
+        raise TesterFileError("the last line has no newline, so the file may be cut short")
+    return text
+
+
+def _check_reading(vin, vout, line):
+    if vout < -SHORT_BAND_V:
+        raise TesterFileError(f"line {line}: output {vout} V is negative, which no die can read")
+    if vout > vin + SHORT_BAND_V:
+        raise TesterFileError(f"line {line}: output {vout} V is above VIN {vin} V (a reading in mV?)")
+
+
 def read_tester_file(path):
-    """Rows of (die, code, vout) at the trim point; anything else is an error."""
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
+    """Rows of (die, vin, code, vout) at the trim point; anything else is an error."""
+    reader = csv.reader(io.StringIO(_text(path), newline=""))
+    try:
         header = next(reader, None)
         if header is None:
             raise TesterFileError("empty file")
         header = [name.strip() for name in header]
         if tuple(header) != COLUMNS:
-            raise TesterFileError(f"header is {','.join(header)}, expected {','.join(COLUMNS)}")
+            raise TesterFileError(f"header is {header!r}, expected {list(COLUMNS)!r}")
 
         rows = []
         seen = set()
@@ -100,30 +157,73 @@ def read_tester_file(path):
                 raise TesterFileError(f"line {line}: load {load} A is not the trim point {TRIM_LOAD_A} A")
             if code != int(code) or not 0 <= code < divider.CODES:
                 raise TesterFileError(f"line {line}: code {code} is not a TRIM code")
-            if vout <= 0.0:
-                raise TesterFileError(f"line {line}: output {vout} V is not a reading")
-            rows.append((die, int(code), vout))
+            _check_reading(vin, vout, line)
+            rows.append((die, vin, int(code), vout))
+    except csv.Error as error:
+        raise TesterFileError(f"line {reader.line_num}: {error}") from None
 
     if not rows:
         raise TesterFileError("no die in file")
     return rows
 
 
+# CODE TABLE
+def _umask():
+    mask = os.umask(0)
+    os.umask(mask)
+    return mask
+
+
+def write_table(path, results):
+    """Write the code table through a temporary file in the same folder, so that a reader never
+    sees half a table."""
+    directory = os.path.dirname(os.path.abspath(path))
+    handle = tempfile.NamedTemporaryFile("w", newline="", dir=directory, prefix=".trim-", suffix=".tmp", delete=False)
+    try:
+        with handle:
+            writer = csv.writer(handle)
+            writer.writerow(OUTPUT_COLUMNS)
+            writer.writerows(results)
+        # mkstemp makes the file 0600; the table is an ordinary output and gets the umask's mode
+        os.chmod(handle.name, 0o666 & ~_umask())
+        os.replace(handle.name, path)
+    except BaseException:
+        try:
+            os.unlink(handle.name)
+        except OSError:
+            pass
+        raise
+
+
 def trim_file(tester_path, output_path):
     """Trim every die of a tester file and write the code table; returns the rows written."""
     results = []
-    for die, code, vout in read_tester_file(tester_path):
-        chosen, predicted, reason = choose_code(vout, code)
+    for die, vin, code, vout in read_tester_file(tester_path):
+        chosen, predicted, reason = trim_die(vin, code, vout)
         status = "rejected" if chosen is None else "trimmed"
-        results.append((die, "" if chosen is None else chosen, f"{predicted:.6f}", status, reason))
-
-    directory = os.path.dirname(os.path.abspath(output_path))
-    with tempfile.NamedTemporaryFile("w", newline="", dir=directory, delete=False) as handle:
-        writer = csv.writer(handle)
-        writer.writerow(OUTPUT_COLUMNS)
-        writer.writerows(results)
-    os.replace(handle.name, output_path)
+        results.append((
+            die,
+            "" if chosen is None else chosen,
+            "" if predicted is None else f"{predicted:.6f}",
+            status,
+            reason,
+        ))
+    write_table(output_path, results)
     return results
+
+
+def _same_file(first, second):
+    try:
+        return os.path.samefile(first, second)
+    except OSError:
+        return os.path.realpath(first) == os.path.realpath(second)
+
+
+def _remove_stale(path):
+    try:
+        os.remove(path)
+    except FileNotFoundError:
+        pass
 
 
 def main(argv=None):
@@ -132,14 +232,23 @@ def main(argv=None):
     parser.add_argument("-o", "--output", required=True, help="code table to write")
     args = parser.parse_args(argv)
 
+    if _same_file(args.tester_file, args.output):
+        print(f"trim: {args.tester_file}: the code table would overwrite the tester file", file=sys.stderr)
+        return 2
+
+    # An old table left beside a refused file would pass for this lot's codes, so it goes first.
     try:
+        _remove_stale(args.output)
         results = trim_file(args.tester_file, args.output)
     except (OSError, TesterFileError) as error:
         print(f"trim: {args.tester_file}: {error}", file=sys.stderr)
         return 2
 
     for die, code, predicted, status, reason in results:
-        print(f"{die}: {status} {code} {predicted} V {reason}".rstrip())
+        if status == "trimmed":
+            print(f"{die}: trimmed to code {code}, {predicted} V")
+        else:
+            print(f"{die}: rejected, {reason}")
     return 0
 
 
