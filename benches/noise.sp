@@ -12,13 +12,16 @@ XDUT vin vout 0 vref ibias trim0 trim1 trim2 trim3 trim4 kaylo
 .control
 * A failed operating point falls back to a 2 ms transient, long enough for the output to settle.
 optran 1 1 1 1u 2m 0
+set wr_singlescale
+set wr_vecnames
 op
 let vout_op = v(vout)
 print vout_op > op_vout.txt
 alter VREF_SRC ac = 1
 noise v(vout) VREF_SRC dec 20 10 100k
 setplot noise2
-let vn_uvrms = 1e6 * onoise_total
-echo "vn_uvrms = $&vn_uvrms"
+print onoise_total > noise_total.txt
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 .endc
 .end

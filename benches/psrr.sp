@@ -13,17 +13,11 @@ XDUT vin vout 0 vref ibias trim0 trim1 trim2 trim3 trim4 kaylo
 * A failed operating point falls back to a 2 ms transient, long enough for the output to settle.
 optran 1 1 1 1u 2m 0
 option keepopinfo
+set wr_singlescale
+set wr_vecnames
 ac dec 10 10 10meg
 let vout_op = op1.v(vout)
 print vout_op > op_vout.txt
-meas ac gain_100_db find vdb(vout) at=100
-meas ac gain_1k_db find vdb(vout) at=1k
-meas ac gain_100k_db find vdb(vout) at=100k
-let psrr_db = -gain_1k_db
-let psrr_100_db = -gain_100_db
-let psrr_100k_db = -gain_100k_db
-echo "psrr_100_db = $&psrr_100_db"
-echo "psrr_100k_db = $&psrr_100k_db"
-echo "psrr_db = $&psrr_db"
+wrdata psrr_ac.txt v(vout) v(vin)
 .endc
 .end

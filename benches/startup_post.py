@@ -29,7 +29,7 @@ def settle(folder, load):
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    worst = final_error = op_error = 0.0
+    figures = {}
     try:
         measure.check_operating_points(folder / "run.log", folder / "run.sp")
         for load in ("light", "full"):
@@ -38,9 +38,8 @@ def main():
                 print(f"{load} load: no start-up within {END_S * 1e6:.0f} us: {reason}")
                 settled = END_S
             print(f"settle_{load}_us = {settled * 1e6:.4g}")
-            worst = max(worst, settled)
-            final_error = max(final_error, final_off)
-            op_error = max(op_error, op_off)
+            figures[load] = (settled, final_off, op_off)
+        worst, final_error, op_error = measure.worst_over_loads(figures)
     except (OSError, KeyError, measure.MeasureError) as error:
         print(f"startup_post: {error}", file=sys.stderr)
         return 1

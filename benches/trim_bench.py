@@ -153,7 +153,7 @@ def main():
         print(f"trim_bench: the two runs disagree at the trim point ({vout_trim_point} V, {repeat} V)", file=sys.stderr)
         return 1
 
-    worst = max(points, key=lambda point: abs(point[3] - divider.VOUT_NOMINAL_V))
+    worst = measure.worst_point(points, divider.VOUT_NOMINAL_V)
     temp, vin, load, vout = worst
     print(f"untrimmed 1 mA output {vout_trim_point:.5f} V, code {code}")
     print(f"worst point: {vin} V, {temp:g} C, {load * 1e3:g} mA gives {vout:.5f} V")

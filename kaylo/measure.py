@@ -104,6 +104,8 @@ def phase_margin(freq, loop_gain):
         raise MeasureError(f"loop gain is {abs(loop_gain[0]):.3g} at the first frequency, below 1")
     if loop_gain[0].real <= 0.0:
         raise MeasureError("the loop is not negative feedback at the first frequency")
+    if abs(loop_gain[-1]) >= 1.0:
+        raise MeasureError(f"loop gain is {abs(loop_gain[-1]):.3g} at the last frequency, not below 1")
     crossings = unity_crossings(freq, loop_gain)
     if not crossings:
         raise MeasureError("loop gain does not fall through 1 within the sweep")
@@ -112,16 +114,36 @@ def phase_margin(freq, loop_gain):
 
 
 def gain_margin(freq, loop_gain):
-    """Gain margin in dB where the phase of T first reaches -180 degrees; None if it never does."""
+    """Smallest gain margin in dB over every -180 degree crossing of the phase of T from the first
+    unity-gain crossover on; None if the phase never reaches -180 degrees."""
     freq = np.asarray(freq, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     magnitude_db = 20 * np.log10(np.abs(loop_gain))
+
+    # phase crossings of -180 deg and of its repeats every 360 deg, in either direction
+    crossings = []
     for index in range(len(freq) - 1):
-        if phase[index] > -180.0 >= phase[index + 1]:
-            _, share = _log_interpolate(freq, phase, index, -180.0)
-            return -(magnitude_db[index] + share * (magnitude_db[index + 1] - magnitude_db[index]))
-    return None
+        low, high = sorted((phase[index], phase[index + 1]))
+        for turn in range(math.ceil((low + 180.0) / 360.0), math.floor((high + 180.0) / 360.0) + 1):
+            level = 360.0 * turn - 180.0
+            if phase[index] == phase[index + 1]:
+                share = 0.0
+            else:
+                _, share = _log_interpolate(freq, phase, index, level)
+            crossings.append((index, magnitude_db[index] + share * (magnitude_db[index + 1] - magnitude_db[index])))
+    if not crossings:
+        return None
+
+    # The crossing in the same interval as the crossover counts, since both are interpolated there.
+    below = np.nonzero(magnitude_db < 0.0)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain does not fall below 1 within the sweep")
+    first_interval = max(int(below[0]) - 1, 0)
+    margins = [-level_db for index, level_db in crossings if index >= first_interval]
+    if not margins:
+        raise MeasureError("the phase reaches -180 degrees only below the unity-gain crossover")
+    return min(margins)
 
 
 def magnitude_at(freq, values, frequency):
@@ -131,6 +153,86 @@ def magnitude_at(freq, values, frequency):
         raise MeasureError(f"{frequency:.4g} Hz is outside the sweep")
     log_magnitude = np.log10(np.abs(np.asarray(values)))
     return 10 ** np.interp(math.log10(frequency), np.log10(freq), log_magnitude)
+
+
+# SUPPLY REJECTION AND NOISE
+def supply_rejection_db(freq, vout, vin, frequency):
+    """-20 log10 |vout / vin| at one frequency of an AC sweep with the stimulus on the supply."""
+    freq = _sweep(freq)
+    vout = np.asarray(vout, dtype=complex)
+    vin = np.asarray(vin, dtype=complex)
+    if vout.shape != freq.shape or vin.shape != freq.shape:
+        raise MeasureError("the sweep and its vectors differ in length")
+    if np.any(vin == 0.0) or np.any(vout == 0.0):
+        raise MeasureError("a supply or output amplitude is zero")
+    return -20 * math.log10(magnitude_at(freq, vout / vin, frequency))
+
+
+def integrated_noise(freq, density, start, stop):
+    """RMS of an output noise density (V/sqrt(Hz)) from start to stop in V.
+
+    Each interval is taken as a power law in frequency, as ngspice does for onoise_total, so a
+    white or 1/f density integrates exactly.
+    """
+    freq = _sweep(freq)
+    density = np.asarray(density, dtype=float)
+    if density.shape != freq.shape:
+        raise MeasureError("the sweep and its density differ in length")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0.0):
+        raise MeasureError("a noise density is not a positive number")
+    # ngspice steps a decade sweep by multiplication, so its end can miss the stop by an ulp
+    span = 1e-9
+    if not (freq[0] * (1 - span) <= start < stop <= freq[-1] * (1 + span)):
+        raise MeasureError(f"{start:.4g} to {stop:.4g} Hz is outside the sweep")
+    start, stop = max(start, freq[0]), min(stop, freq[-1])
+
+    log_power = np.log(density**2)
+    inside = (freq > start) & (freq < stop)
+    ends = np.exp(np.interp(np.log([start, stop]), np.log(freq), log_power))
+    f = np.concatenate(([start], freq[inside], [stop]))
+    power = np.concatenate(([ends[0]], density[inside] ** 2, [ends[1]]))
+
+    total = 0.0
+    for f1, f2, p1, p2 in zip(f[:-1], f[1:], power[:-1], power[1:]):
+        ratio = math.log(f2 / f1)
+        slope = math.log(p2 / p1) / ratio + 1.0
+        if abs(slope) < 1e-9:
+            total += p1 * f1 * ratio
+        else:
+            total += p1 * f1 / slope * math.expm1(slope * ratio)
+    return math.sqrt(total)
+
+
+def check_agreement(value, reference, tolerance):
+    """Refuse a figure that differs from a second computation of it by more than tolerance (relative)."""
+    if not abs(value - reference) <= tolerance * abs(reference):
+        raise MeasureError(f"{value:.5g} disagrees with {reference:.5g} from the simulator")
+
+
+def _sweep(freq):
+    freq = np.asarray(freq, dtype=float)
+    if freq.ndim != 1 or len(freq) < 2:
+        raise MeasureError("a sweep needs two frequencies or more")
+    if not np.all(np.isfinite(freq)) or freq[0] <= 0.0 or np.any(np.diff(freq) <= 0.0):
+        raise MeasureError("the frequencies are not positive and rising")
+    return freq
+
+
+# WORST CASES
+def worst_point(points, nominal):
+    """The point farthest from nominal; each point is a tuple that ends with its value."""
+    if not points:
+        raise MeasureError("no point to judge")
+    return max(points, key=lambda point: abs(point[-1] - nominal))
+
+
+def worst_over_loads(figures):
+    """Largest of each figure over the loads; figures maps a load to a tuple of figures."""
+    if not figures:
+        raise MeasureError("no load to judge")
+    if len({len(row) for row in figures.values()}) != 1:
+        raise MeasureError("the loads carry different figures")
+    return tuple(max(column) for column in zip(*figures.values()))
 
 
 # TRANSIENTS
@@ -160,12 +262,14 @@ def mean_between(time, value, start, stop):
 
 def undershoot(time, value, edge, stop, before=1e-6):
     """Drop below the level held just before edge, at its deepest between edge and stop (V)."""
-    level = mean_between(time, value, edge - before, edge)
     time = np.asarray(time, dtype=float)
-    window = (time >= edge) & (time <= stop)
-    if not window.any():
-        raise MeasureError("no sample after the edge")
-    return level - float(np.min(np.asarray(value, dtype=float)[window]))
+    value = np.asarray(value, dtype=float)
+    if not edge < stop <= time[-1]:
+        raise MeasureError(f"window {edge:.4g} to {stop:.4g} s is outside the run")
+    level = mean_between(time, value, edge - before, edge)
+    inside = (time > edge) & (time < stop)
+    ends = np.interp([edge, stop], time, value)
+    return level - float(min(np.min(ends), np.min(value[inside], initial=np.inf)))
 
 
 def startup_settle(time, value, regulated, nominal, function_band, op_band, settle_band, final_window):

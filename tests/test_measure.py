@@ -102,6 +102,22 @@ def test_loop_that_never_crosses_is_refused():
         measure.phase_margin(freq, 1e6 / (1 + 1j * freq / 1e3))
 
 
+def test_loop_that_ends_above_unity_is_refused():
+    freq = np.logspace(3, 7, 5)
+    magnitude = np.array([100.0, 10.0, 0.5, 1.0, 2.0])
+    phase = np.array([-90.0, -100.0, -113.0, -150.0, -200.0])
+    loop_gain = magnitude * np.exp(1j * np.radians(phase))
+    with pytest.raises(measure.MeasureError, match="last frequency"):
+        measure.phase_margin(freq, loop_gain)
+
+    # the same loop swept on until it falls through 1 again is judged at its worse crossing
+    freq = np.append(freq, 1e8)
+    loop_gain = np.append(loop_gain, 0.5 * np.exp(1j * np.radians(-220.0)))
+    margin, crossover = measure.phase_margin(freq, loop_gain)
+    assert margin == pytest.approx(-30.0)
+    assert crossover == pytest.approx(10 ** 7.5)
+
+
 def test_gain_margin_of_a_three_pole_loop():
     freq = np.logspace(0, 6, 2001)
     loop_gain = 4 / (1 + 1j * freq / 1e3) ** 3
@@ -112,6 +128,43 @@ def test_gain_margin_of_a_three_pole_loop():
 def test_gain_margin_is_none_without_a_phase_crossing():
     freq = np.logspace(0, 6, 61)
     assert measure.gain_margin(freq, two_pole(freq, 100, 10, 1e4)) is None
+
+
+def stepped_loop(magnitude, phase):
+    freq = 1e3 * 2.0 ** np.arange(len(magnitude))
+    return freq, np.asarray(magnitude) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3)])
+def test_gain_margin_takes_the_worst_phase_crossing(first, second):
+    freq, loop_gain = stepped_loop(
+        [10.0, 0.5, first, first, first, second, second, second],
+        [-90.0, -120.0, -170.0, -190.0, -170.0, -170.0, -190.0, -200.0],
+    )
+    assert measure.gain_margin(freq, loop_gain) == pytest.approx(20 * math.log10(1 / 0.3))
+
+
+def test_gain_margin_skips_crossings_below_the_crossover():
+    freq, loop_gain = stepped_loop(
+        [100.0, 50.0, 50.0, 20.0, 0.5, 0.2, 0.2, 0.1],
+        [-90.0, -170.0, -190.0, -170.0, -150.0, -170.0, -190.0, -200.0],
+    )
+    assert measure.gain_margin(freq, loop_gain) == pytest.approx(20 * math.log10(5))
+
+
+def test_gain_margin_with_crossings_only_below_the_crossover_is_refused():
+    freq, loop_gain = stepped_loop([100.0, 50.0, 50.0, 20.0, 0.5, 0.1], [-90.0, -170.0, -190.0, -170.0, -150.0, -160.0])
+    with pytest.raises(measure.MeasureError, match="below the unity-gain crossover"):
+        measure.gain_margin(freq, loop_gain)
+
+
+def test_gain_margin_counts_every_turn_of_the_phase():
+    freq = np.logspace(3, 5, 201)
+    phase = np.linspace(-90.0, -600.0, 201)
+    magnitude = np.where(phase > -360.0, 0.1, 0.3)
+    magnitude[0] = 10.0
+    loop_gain = magnitude * np.exp(1j * np.radians(phase))
+    assert measure.gain_margin(freq, loop_gain) == pytest.approx(20 * math.log10(1 / 0.3))
 
 
 def test_magnitude_at_interpolates_and_refuses_outside():
@@ -154,6 +207,168 @@ def test_undershoot_of_a_dip_and_of_a_bump():
     assert measure.undershoot(time, dip, 5e-6, 20e-6) == pytest.approx(0.05, rel=1e-3)
     bump = 1.2 + 0.05 * np.exp(-((time - 10e-6) / 1e-6) ** 2)
     assert measure.undershoot(time, bump, 5e-6, 20e-6) == pytest.approx(0.0, abs=1e-9)
+
+
+def narrow_dip(time, centre, depth):
+    return depth * np.exp(-(((time - centre) / 0.2e-6) ** 2))
+
+
+def test_undershoot_counts_only_its_window():
+    time = np.linspace(0, 30e-6, 30001)
+    inside = 1.2 - narrow_dip(time, 10e-6, 0.05)
+    assert measure.undershoot(time, inside, 5e-6, 20e-6) == pytest.approx(0.05, rel=1e-6)
+
+    before = inside - narrow_dip(time, 2e-6, 0.2)
+    after = inside - narrow_dip(time, 22e-6, 0.2)
+    assert measure.undershoot(time, before, 5e-6, 20e-6) == pytest.approx(0.05, rel=1e-6)
+    assert measure.undershoot(time, after, 5e-6, 20e-6) == pytest.approx(0.05, rel=1e-6)
+
+
+def test_undershoot_reads_the_window_ends_between_samples():
+    time = np.array([0.0, 4e-6, 5e-6, 6e-6, 10e-6, 14e-6])
+    value = np.array([1.2, 1.2, 1.2, 1.2, 1.2, 1.0])
+    # 12 us lies halfway down the last step, and the 1.0 V sample after it is outside
+    assert measure.undershoot(time, value, 5e-6, 12e-6) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("edge, stop", [(5e-6, 31e-6), (10e-6, 10e-6), (10e-6, 8e-6), (0.5e-6, 10e-6)])
+def test_undershoot_window_outside_the_run_is_refused(edge, stop):
+    time = np.linspace(0, 30e-6, 301)
+    with pytest.raises(measure.MeasureError):
+        measure.undershoot(time, np.full_like(time, 1.2), edge, stop)
+
+
+# SUPPLY REJECTION
+AC_FREQ = np.logspace(1, 7, 61)
+
+
+def supply_response(freq):
+    s = 1j * np.asarray(freq)
+    return 1e-3 * (1 + s / 1e4) / (1 + s / 1e6)
+
+
+@pytest.mark.parametrize("frequency", [100.0, 1e3, 2.5e3, 100e3])
+def test_supply_rejection_of_a_known_response(frequency):
+    vin = np.full(len(AC_FREQ), 2.0 + 0j)
+    vout = vin * supply_response(AC_FREQ)
+    expected = -20 * math.log10(abs(supply_response(frequency)))
+    assert measure.supply_rejection_db(AC_FREQ, vout, vin, frequency) == pytest.approx(expected, abs=0.01)
+
+
+def test_supply_rejection_values():
+    vin = np.ones(len(AC_FREQ), dtype=complex)
+    vout = supply_response(AC_FREQ)
+    assert measure.supply_rejection_db(AC_FREQ, vout, vin, 1e3) == pytest.approx(59.957, abs=0.001)
+    assert measure.supply_rejection_db(AC_FREQ, vout, vin, 100e3) == pytest.approx(40.000, abs=0.001)
+
+
+def test_garbled_supply_sweep_is_refused():
+    vin = np.ones(len(AC_FREQ), dtype=complex)
+    vout = supply_response(AC_FREQ)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_rejection_db(AC_FREQ, vout, 0 * vin, 1e3)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_rejection_db(AC_FREQ[::-1], vout, vin, 1e3)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_rejection_db(AC_FREQ, vout[:-1], vin, 1e3)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_rejection_db(AC_FREQ, vout, vin, 5.0)
+
+
+# NOISE
+NOISE_FREQ = np.logspace(1, 5, 81)
+
+
+def test_white_noise_integrates_exactly():
+    density = np.full(len(NOISE_FREQ), 100e-9)
+    expected = 100e-9 * math.sqrt(100e3 - 10)
+    assert measure.integrated_noise(NOISE_FREQ, density, 10, 100e3) == pytest.approx(expected, rel=1e-9)
+    assert measure.integrated_noise(NOISE_FREQ, 2 * density, 10, 100e3) == pytest.approx(2 * expected, rel=1e-9)
+
+
+def test_flicker_noise_integrates_exactly():
+    density = 1e-6 / np.sqrt(NOISE_FREQ)
+    expected = 1e-6 * math.sqrt(math.log(1e4))
+    assert measure.integrated_noise(NOISE_FREQ, density, 10, 100e3) == pytest.approx(expected, rel=1e-9)
+
+
+def test_part_of_the_sweep_is_integrated():
+    density = np.full(len(NOISE_FREQ), 100e-9)
+    expected = 100e-9 * math.sqrt(20e3 - 150)
+    assert measure.integrated_noise(NOISE_FREQ, density, 150, 20e3) == pytest.approx(expected, rel=1e-9)
+
+
+def test_one_pole_noise():
+    density = 100e-9 / np.sqrt(1 + (NOISE_FREQ / 1e3) ** 2)
+    expected = 100e-9 * math.sqrt(1e3 * (math.atan(100) - math.atan(0.01)))
+    assert measure.integrated_noise(NOISE_FREQ, density, 10, 100e3) == pytest.approx(expected, rel=1e-3)
+
+
+def test_sweep_end_an_ulp_short_is_accepted():
+    freq = NOISE_FREQ.copy()
+    freq[-1] = 99999.99999999
+    assert measure.integrated_noise(freq, np.full(len(freq), 1e-7), 10, 100e3) > 0
+
+
+@pytest.mark.parametrize("case", ["negative", "nan", "band", "falling", "short"])
+def test_garbled_noise_is_refused(case):
+    freq = NOISE_FREQ.copy()
+    density = np.full(len(freq), 100e-9)
+    start, stop = 10.0, 100e3
+    if case == "negative":
+        density[5] = -1e-9
+    elif case == "nan":
+        density[5] = np.nan
+    elif case == "band":
+        stop = 200e3
+    elif case == "falling":
+        freq = freq[::-1]
+    else:
+        density = density[:-1]
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_noise(freq, density, start, stop)
+
+
+def test_agreement_with_the_simulator():
+    measure.check_agreement(39.52e-6, 39.5187e-6, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.check_agreement(39.52e-6, 2 * 39.5187e-6, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.check_agreement(float("nan"), 39.5187e-6, 0.01)
+
+
+# WORST CASES
+POINTS = [(27.0, 1.5, 1e-3, 1.2050), (85.0, 2.0, 10e-3, 1.1930), (-20.0, 1.5, 10e-6, 1.2010)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_below_nominal(order):
+    assert measure.worst_point(POINTS[::order], 1.2) == POINTS[1]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_above_nominal(order):
+    points = [(27.0, 1.5, 1e-3, 1.2070), (85.0, 2.0, 10e-3, 1.1950)]
+    assert measure.worst_point(points[::order], 1.2) == points[0]
+
+
+def test_worst_point_of_nothing_is_refused():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_point([], 1.2)
+
+
+@pytest.mark.parametrize("loads", [("light", "full"), ("full", "light")])
+def test_worst_over_loads_in_both_orders(loads):
+    figures = {"light": (112e-6, 6e-6, 5e-3), "full": (80e-6, 7e-6, 4e-3)}
+    ordered = {load: figures[load] for load in loads}
+    assert measure.worst_over_loads(ordered) == (112e-6, 7e-6, 5e-3)
+
+
+def test_worst_over_no_load_is_refused():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_over_loads({})
+    with pytest.raises(measure.MeasureError):
+        measure.worst_over_loads({"light": (1.0, 2.0), "full": (1.0,)})
 
 
 # START-UP
