@@ -121,7 +121,7 @@ def gain_margin(freq, loop_gain):
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     magnitude_db = 20 * np.log10(np.abs(loop_gain))
 
-    # phase crossings of -180 deg and of its repeats every 360 deg, in either direction
+    # every crossing of -180 deg and its turns
     crossings = []
     for index in range(len(freq) - 1):
         low, high = sorted((phase[index], phase[index + 1]))
@@ -180,7 +180,7 @@ def integrated_noise(freq, density, start, stop):
         raise MeasureError("the sweep and its density differ in length")
     if not np.all(np.isfinite(density)) or np.any(density <= 0.0):
         raise MeasureError("a noise density is not a positive number")
-    # ngspice steps a decade sweep by multiplication, so its end can miss the stop by an ulp
+    # allow for rounding in the last frequency of a decade sweep
     span = 1e-9
     if not (freq[0] * (1 - span) <= start < stop <= freq[-1] * (1 + span)):
         raise MeasureError(f"{start:.4g} to {stop:.4g} Hz is outside the sweep")

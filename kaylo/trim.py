@@ -184,7 +184,7 @@ def write_table(path, results):
             writer = csv.writer(handle)
             writer.writerow(OUTPUT_COLUMNS)
             writer.writerows(results)
-        # mkstemp makes the file 0600; the table is an ordinary output and gets the umask's mode
+        # The temporary file is created 0600, so the table is given the umask's mode before it lands.
         os.chmod(handle.name, 0o666 & ~_umask())
         os.replace(handle.name, path)
     except BaseException:
