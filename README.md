@@ -122,5 +122,10 @@ any run whose operating point came from a shorter transient or does not regulate
 `python3 -m kaylo.trim TESTER.csv -o CODES.csv` reads a tester file with the columns
 `die,vin_v,temp_c,load_a,code,vout_v`, each row taken at 1.8 V, 27 C and 1 mA, and writes the code
 of each die. It aims the 1 mA output at 1.200 V less the typical load-window offset, so that the
-whole 10 uA to 10 mA window is centred. A die whose reading cannot be brought within half an LSB
-is rejected with its reason. A garbled file is refused with a non-zero exit and no output.
+whole 10 uA to 10 mA window is centred. A die whose best code leaves more than half of its own
+step (0.2 % of its reading) is rejected with its reason, and so is a die that reads within 50 mV
+of 0 V or of its VIN (output or pass device shorted); the rest of the lot is trimmed. A file that
+no lot can give is refused with a non-zero exit and no output file, old or new: a garbled or
+cut-short file (the last line must end in a newline), a reading more than 50 mV below 0 V or above
+VIN (a column in mV, for example), a point other than 1.8 V, 27 C and 1 mA, or an output path
+equal to the input. The file is read as UTF-8, with or without a byte-order mark.
