@@ -1,4 +1,7 @@
 .subckt kaylo_abl VG TAIL VIN GND
+* The copy is not exactly 1:1000. XM9B runs at 1.39 V of Vsd against 0.60 V in XMP, so it
+* carries 1.16, 1.07 and 1.03 of XMP's current over 1000 at 10 uA, 1 mA and 10 mA (tt).
+* A model of the adaptive tail must take I(ADAPT) as simulated, not as I(load) / 1000.
 XM9B SENSE VG VIN VIN sg13_hv_pmos w=2.1u l=0.4u ng=1     ; one unit of XMP in kaylo_buffer
 XM8B SENSE SENSE GND GND sg13_hv_nmos w=20u l=2u ng=5     ; near weak inversion at 10 uA, so XM10 saturates at 0.25 V; 4u fingers shared with XM10S and XM10F
 

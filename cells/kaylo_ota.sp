@@ -4,17 +4,19 @@
 * Unit 24u/0.5u, 12 um2, near weak inversion up to 2.1 uA a unit. The one-unit M1b and M2b
 * set most of the pair's offset, so 60 um2 a side is needed for about 2.5 mV sigma.
 XM1A VA1 INP TAIL GND sg13_hv_nmos w=24u l=0.5u ng=6 m=4
-XM1B D4 INP TAIL GND sg13_hv_nmos w=24u l=0.5u ng=6 m=1
+XM1B D5 INP TAIL GND sg13_hv_nmos w=24u l=0.5u ng=6 m=1
 XM2A VA2 INN TAIL GND sg13_hv_nmos w=24u l=0.5u ng=6 m=4
-XM2B D5 INN TAIL GND sg13_hv_nmos w=24u l=0.5u ng=6 m=1
+XM2B D4 INN TAIL GND sg13_hv_nmos w=24u l=0.5u ng=6 m=1
 
 * CROSSED MIRRORS, ALPHA = 3
 * PMOS unit 8u/2u, 16 um2 for matching. L is held at 2 um because M6a and M6b hang
 * 8 units on VA1 and VA2, which puts those poles near 7 MHz at a 21 uA tail.
+* Names follow Section III of the CRCM-OTA paper: M4a takes M2b's current and M4b returns it
+* to M1a's drain beside M4c, and the M5 side mirrors that.
 XM4A D4 D4 VIN VIN sg13_hv_pmos w=8u l=2u ng=2 m=1
-XM4B VA2 D4 VIN VIN sg13_hv_pmos w=8u l=2u ng=2 m=3
+XM4B VA1 D4 VIN VIN sg13_hv_pmos w=8u l=2u ng=2 m=3
 XM5A D5 D5 VIN VIN sg13_hv_pmos w=8u l=2u ng=2 m=1
-XM5B VA1 D5 VIN VIN sg13_hv_pmos w=8u l=2u ng=2 m=3
+XM5B VA2 D5 VIN VIN sg13_hv_pmos w=8u l=2u ng=2 m=3
 
 * SHUNT DIODES, BETA = 1
 XM4C VA1 VA1 VIN VIN sg13_hv_pmos w=8u l=2u ng=2 m=1
