@@ -1,16 +1,15 @@
-KAYLO loop gain with both loops closed, broken at VG
+KAYLO loop gain with both loops closed, opened between OUT and VG
 .include cells/kaylo_divider.sp
+.include cells/kaylo_core.sp
 .include benches/fixture.inc
 
 VSUP vin 0 {vdd}
 .param load_decade = {log10(iload / 10u)}
 .include benches/load.inc
 
-* REGULATOR, AS IN KAYLO, OPENED AT TWO POINTS
-* VPROBE_VG sits between the OTA output and the VG net, VPROBE_TAIL between M10 and the OTA tail.
-XOTA vref fb vg_ota tail ibias vin 0 kaylo_ota
-XABL vg tail_abl vin 0 kaylo_abl
-XBUF vg vout_core vin kaylo_buffer
+* REGULATOR, AS IN KAYLO, WITH BOTH STRAPS OPEN
+* VPROBE_VG takes the place of the strap from OUT to VG, VPROBE_TAIL that from ADAPT to TAIL.
+XCORE vref fb vg_ota vg tail tail_abl vout_core ibias vin 0 kaylo_core
 XDIV vout fb trim0 trim1 trim2 trim3 trim4 vin 0 kaylo_divider
 RW_VOUT vout_core vout 0.2
 CW_VG vg 0 60f

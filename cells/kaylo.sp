@@ -1,5 +1,6 @@
 .subckt kaylo VIN VOUT GND VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-XCORE VREF FB VG VOUT_CORE TAIL IBIAS VIN GND kaylo_core
+* The OUT and VG ports share the net VG, and TAIL and ADAPT share TAIL. These are the two straps.
+XCORE VREF FB VG VG TAIL TAIL VOUT_CORE IBIAS VIN GND kaylo_core
 XDIV VOUT FB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VIN GND kaylo_divider
 
 * ESTIMATED WIRE LOADS

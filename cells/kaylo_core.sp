@@ -1,5 +1,7 @@
-.subckt kaylo_core INP INN VG VOUT TAIL IBIAS VIN GND
-XOTA INP INN VG TAIL IBIAS VIN GND kaylo_ota
-XABL VG TAIL VIN GND kaylo_abl
+.subckt kaylo_core INP INN OUT VG TAIL ADAPT VOUT IBIAS VIN GND
+* OUT and VG, and TAIL and ADAPT, are joined in the top cell. They stay apart here so that the
+* stability bench can open both loops outside the drawn core.
+XOTA INP INN OUT TAIL IBIAS VIN GND kaylo_ota
+XABL VG ADAPT VIN GND kaylo_abl
 XBUF VG VOUT VIN kaylo_buffer
 .ends kaylo_core
