@@ -1,12 +1,14 @@
 .subckt kaylo_ota INP INN OUT TAIL IBIAS VIN GND
 
 * INPUT PAIR, K = 4
-* Unit 24u/0.5u, 12 um2, near weak inversion up to 2.1 uA a unit. The one-unit M1b and M2b
-* set most of the pair's offset, so 60 um2 a side is needed for about 2.5 mV sigma.
-XM1A VA1 INP TAIL GND sg13_hv_nmos w=24u l=0.5u ng=6 m=4
-XM1B D5 INP TAIL GND sg13_hv_nmos w=24u l=0.5u ng=6 m=1
-XM2A VA2 INN TAIL GND sg13_hv_nmos w=24u l=0.5u ng=6 m=4
-XM2B D4 INN TAIL GND sg13_hv_nmos w=24u l=0.5u ng=6 m=1
+* Unit 48u/0.5u in 4u fingers, near weak inversion up to 2.1 uA a unit. The one-unit M1b and
+* M2b set most of the pair's offset, and 60 um2 a side gave about 2.5 mV sigma. The pair is
+* twice that because its Vgs sets TAIL: at ss, -20 C and 10 mA the wider pair lifts TAIL by
+* 17 mV to 0.19 V, which XM10S, XM10F and XMT need to keep 80 mV above vdss.
+XM1A VA1 INP TAIL GND sg13_hv_nmos w=48u l=0.5u ng=12 m=4
+XM1B D5 INP TAIL GND sg13_hv_nmos w=48u l=0.5u ng=12 m=1
+XM2A VA2 INN TAIL GND sg13_hv_nmos w=48u l=0.5u ng=12 m=4
+XM2B D4 INN TAIL GND sg13_hv_nmos w=48u l=0.5u ng=12 m=1
 
 * CROSSED MIRRORS, ALPHA = 3
 * PMOS unit 8u/2u, 16 um2 for matching. L is held at 2 um because M6a and M6b hang
@@ -32,7 +34,7 @@ XM7B OUT G7 GND GND sg13_hv_nmos w=24u l=3u ng=4 m=1
 
 * TAIL BIAS, 100 nA TO 1 uA
 * Unit 8u/4u, 32 um2: If and with it the light-load Gm vary about 3 % with mismatch.
-* W/L of 2 keeps the tail mirror working with 0.17 V of Vds at ss and -20 C.
+* XMT stays in weak inversion, with vdss near 93 mV at ss and -20 C.
 XMB IBIAS IBIAS GND GND sg13_hv_nmos w=8u l=4u ng=2 m=1
 XMT TAIL IBIAS GND GND sg13_hv_nmos w=8u l=4u ng=2 m=10
 

@@ -22,7 +22,7 @@ MAX_PIECE_LENGTH_M = 50e-6
 LEVELS = 5
 
 # FEED-FORWARD CAPACITOR
-OTA_GATE_CAP_F = 0.3e-12  # 0.22 to 0.35 pF measured on the OTA
+OTA_GATE_CAP_F = 0.65e-12  # 0.43 to 0.70 pF measured on the OTA (ota_ac, three corners)
 TREE_CAP_F = 33e-15  # whole tree seen from FB at tt and 100 kHz, any code; the n-wells come from extraction
 # The string's own area and edge capacitance is counted as well: without it the gain from VOUT to FB
 # sagged to 0.82 of the tap ratio near 1 MHz, with 5 degrees of lag at the 10 mA crossover.
