@@ -5,7 +5,7 @@ KAYLO quiescent current at 10 uA load, from a transient
 .include benches/fixture.inc
 
 * The load is a resistor, so the run can start from a dead supply.
-VSUP vin 0 PWL(0 0 100u {vdd})
+.include benches/ramp.inc
 RLOAD vout 0 120k
 XDUT vin vout 0 vref ibias trim0 trim1 trim2 trim3 trim4 kaylo
 

@@ -5,7 +5,8 @@ KAYLO start-up from a 100 us supply ramp, light and full resistive load
 .include benches/fixture.inc
 
 * Resistive loads keep a valid state at VIN = 0, which an ideal sink would not.
-VSUP vin 0 dc {vdd} PWL(0 0 100u {vdd})
+.include benches/ramp.inc
+.csparam vdd_deck = {vdd}
 RLOAD vout 0 120k
 XDUT vin vout 0 vref ibias trim0 trim1 trim2 trim3 trim4 kaylo
 
@@ -14,16 +15,27 @@ XDUT vin vout 0 vref ibias trim0 trim1 trim2 trim3 trim4 kaylo
 optran 1 1 1 1u 2m 0
 set wr_singlescale
 set wr_vecnames
-save v(vout)
-op
-print v(vout) > startup_op_light.txt
+save v(vout) v(vin) i(VSUP)
+
+* REGULATED POINTS
+* Each is reached by walking the supply up from 1.5 V. A fresh operating point at 2.0 V and
+* light load failed every method at ff and -20 C, and the transient fallback then settles at
+* the ramp's own start, VIN = 0.
+dc VSUP 1.5 $&vdd_deck 0.05
+let vout_op = v(vout)[length(v(vout)) - 1]
+let vin_op = v(vin)[length(v(vin)) - 1]
+print vout_op vin_op > startup_op_light.txt
+
+* START-UP
 tran 1u 2m 0 2u
-wrdata startup_light.txt v(vout)
+wrdata startup_light.txt v(vout) i(VSUP)
 
 alter RLOAD = 120
-op
-print v(vout) > startup_op_full.txt
+dc VSUP 1.5 $&vdd_deck 0.05
+let vout_op = v(vout)[length(v(vout)) - 1]
+let vin_op = v(vin)[length(v(vin)) - 1]
+print vout_op vin_op > startup_op_full.txt
 tran 1u 2m 0 2u
-wrdata startup_full.txt v(vout)
+wrdata startup_full.txt v(vout) i(VSUP)
 .endc
 .end

@@ -9,12 +9,41 @@ sys.path.insert(0, str(ROOT))
 
 from kaylo import divider, measure, trim  # noqa: E402
 
-SWEEP_VIN_V = (1.5, 2.0)
 SWEEP_TEMP_C = (-20.0, 27.0, 85.0)
-SWEEP_LOAD_DECADES = (0, 2, 3)  # 10 uA, 1 mA and 10 mA
 TRIM_LOAD_DECADE = 2
 SAME_DRAW_V = 1e-6
 TRANSIENT_OP = "optran 1 1 1 1u 2m 0"  # a failed operating point settles for 2 ms, not ngspice's 10 us
+
+# SWEEP PATH
+# Supply and load decade (0, 2 and 3 for 10 uA, 1 mA and 10 mA) follow one swept source, so each
+# temperature is one dc sweep that starts at the trim point and reaches every other point from
+# its neighbour. A fresh operating point at 2.0 V, -20 C and 10 uA failed every method for one
+# mismatch draw, although a solution exists there.
+PATH = (
+    (trim.TRIM_VIN_V, TRIM_LOAD_DECADE),
+    (1.5, 2),
+    (1.5, 3),
+    (2.0, 3),
+    (2.0, 2),
+    (2.0, 0),
+    (1.5, 0),
+)
+PATH_VOLTS_A_STEP = 0.1  # supply change in one unit of the path, against one load decade
+PATH_STEP = 0.25
+
+
+def path_positions():
+    """Position of each point of PATH along the swept source."""
+    positions = [0.0]
+    for (vin, decade), (next_vin, next_decade) in zip(PATH, PATH[1:]):
+        length = max(abs(next_vin - vin) / PATH_VOLTS_A_STEP, abs(next_decade - decade))
+        positions.append(positions[-1] + round(length))
+    return positions
+
+
+def pwl_points(values):
+    return ", ".join(f"{position:g}, {value:g}" for position, value in zip(path_positions(), values))
+
 
 DECK = """KAYLO trim point and trimmed sweep
 .include {header}
@@ -24,10 +53,13 @@ DECK = """KAYLO trim point and trimmed sweep
 .include {root}/cells/kaylo.sp
 .include {root}/benches/fixture.inc
 
-VSUP vin 0 {vin}
+* SUPPLY AND LOAD ALONG THE SWEEP PATH
+* The sink is that of load.inc with its decade taken from the path.
+VPATH path 0 0
+BSUP vin 0 V = pwl(v(path), {supply})
+BDECADE load_decade 0 V = pwl(v(path), {decade})
+BLOAD vout 0 I = 10u * pwr(10, v(load_decade)) * 0.5 * (1 + tanh((v(vout) - 0.4) / 0.05))
 XDUT vin vout 0 vref ibias trim0 trim1 trim2 trim3 trim4 kaylo
-.param load_decade = {load_decade}
-.include {root}/benches/load.inc
 
 .include {control}
 .end
@@ -42,8 +74,7 @@ def trim_point_lines(name):
     """Control lines for the trim point, printed to NAME.txt."""
     return [
         f"option temp = {trim.TRIM_TEMP_C}",
-        f"alter VSUP dc = {trim.TRIM_VIN_V}",
-        f"alter VLOAD dc = {TRIM_LOAD_DECADE}",
+        "alter VPATH dc = 0",
         "op",
         f"print v(vout) > {name}.txt",
     ]
@@ -57,7 +88,7 @@ def simulate(folder, name, header, netlist, control_lines):
     deck.write_text(
         DECK.format(
             header=header, netlist=netlist, root=ROOT, control=f"{name}_control.inc",
-            vin=trim.TRIM_VIN_V, load_decade=TRIM_LOAD_DECADE,
+            supply=pwl_points([vin for vin, _ in PATH]), decade=pwl_points([decade for _, decade in PATH]),
         )
     )
     log = folder / f"{name}.log"
@@ -104,33 +135,32 @@ def pick_code(folder, die, vout):
 
 
 def sweep(folder, header, netlist, code):
-    """Repeat the trim point, then every supply and temperature at the chosen code, each walked
-    from light to full load in one dc sweep."""
+    """Repeat the trim point, then walk the path at each temperature at the chosen code."""
     lines = trim_point_lines("repeat") + [f"alterparam code = {code}", "reset", "set wr_singlescale", "set wr_vecnames"]
-    corners = []
+    end = path_positions()[-1]
+    names = []
     for temp in SWEEP_TEMP_C:
-        for vin in SWEEP_VIN_V:
-            name = f"sweep_{len(corners)}"
-            lines += [
-                f"option temp = {temp}",
-                f"alter VSUP dc = {vin}",
-                f"dc VLOAD {SWEEP_LOAD_DECADES[0]} {SWEEP_LOAD_DECADES[-1]} 1",
-                f"wrdata {name}.txt v(vout)",
-            ]
-            corners.append((name, temp, vin))
+        name = f"sweep_{len(names)}"
+        lines += [
+            f"option temp = {temp}",
+            f"dc VPATH 0 {end:g} {PATH_STEP:g}",
+            f"wrdata {name}.txt v(vout)",
+        ]
+        names.append((name, temp))
     simulate(folder, "sweep", header, netlist, lines)
 
     points = []
-    for name, temp, vin in corners:
+    for name, temp in names:
         try:
             table = measure.read_wrdata(folder / f"{name}.txt")
         except (OSError, measure.MeasureError) as error:
             raise SimulationError(str(error)) from None
-        decades = list(table["v-sweep"].round().astype(int))
-        for decade in SWEEP_LOAD_DECADES:
-            if decade not in decades:
-                raise SimulationError(f"{name}.txt has no point at load decade {decade}")
-            points.append((temp, vin, 10e-6 * 10**decade, table["v(vout)"][decades.index(decade)]))
+        position = table["v-sweep"].real
+        for place, (vin, decade) in zip(path_positions()[1:], PATH[1:]):
+            found = abs(position - place) < PATH_STEP / 10
+            if found.sum() != 1:
+                raise SimulationError(f"{name}.txt has no single point at {vin} V and load decade {decade}")
+            points.append((temp, vin, 10e-6 * 10**decade, float(table["v(vout)"][found][0].real)))
     return reading(folder, "repeat"), points
 
 

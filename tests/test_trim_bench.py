@@ -52,3 +52,28 @@ def test_same_seed_and_netlist_give_the_same_draw(tmp_path):
     assert abs(first - 1.2) < 0.036
     assert again == first
     assert abs(other - first) > 10e-6
+
+
+def test_path_visits_every_sweep_point_once():
+    wanted = {(vin, decade) for vin in (1.5, 2.0) for decade in (0, 2, 3)}
+    visited = list(trim_bench.PATH[1:])
+    assert sorted(visited) == sorted(wanted)
+    assert trim_bench.PATH[0] == (1.8, trim_bench.TRIM_LOAD_DECADE)
+
+
+def test_path_steps_stay_small():
+    positions = trim_bench.path_positions()
+    for (vin, decade), (next_vin, next_decade), start, stop in zip(
+        trim_bench.PATH, trim_bench.PATH[1:], positions, positions[1:]
+    ):
+        steps = (stop - start) / trim_bench.PATH_STEP
+        assert steps == int(steps)
+        assert abs(next_vin - vin) / steps <= 0.025 + 1e-12
+        assert abs(next_decade - decade) / steps <= 0.25 + 1e-12
+
+
+def test_trim_deck_sink_is_that_of_load_inc():
+    load = [line for line in (ROOT / "benches" / "load.inc").read_text().splitlines() if line.startswith("BLOAD")]
+    deck = [line for line in trim_bench.DECK.splitlines() if line.startswith("BLOAD")]
+    assert len(load) == 1
+    assert deck == load
