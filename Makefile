@@ -1,13 +1,19 @@
+SHELL := /bin/bash
 CONFIG := signoff/kaylo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 0
 PYTHON ?= python3
-BENCHES := reg trim offset step psrr iq startup noise
+BENCHES := reg trim offset step psrr iq startup noise dropout
 STAB_LOADS := iload=10u,1m,10m
-BLOCK_BENCHES := ota_dc ota_ac buffer_dc divider_dc
+BLOCK_BENCHES := ota_dc ota_ac buffer_dc divider_dc headroom
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := ss_cold_1v5,ss_cold_2v0,ff_hot_1v5,ss_bcs,ff_wcs,ff_cold_2v0
+CROSSING_BENCHES := ota_dc buffer_dc divider_dc headroom reg
+HARD_POINT_BENCHES := startup iq trim
+HARD_POINT := ff_cold_2v0
 
-.PHONY: sim blocks test netlist check-netlist pytest signoff stab $(BENCHES) $(BLOCK_BENCHES)
+.PHONY: sim blocks crossings test netlist check-netlist pytest signoff stab $(BENCHES) $(BLOCK_BENCHES)
 
 # REGULATOR AT ONE CORNER
 sim: $(BENCHES) stab
@@ -24,6 +30,24 @@ blocks: $(BLOCK_BENCHES)
 
 $(BLOCK_BENCHES):
 	signoff sim benches/blocks.toml $@ --corner $(CORNER) --samples $(SAMPLES)
+
+# CROSSINGS
+# Outside CI. Each block's shortest bench at every crossing, and the benches that once stopped at
+# the hard point, each run once. A failed run is reported at the end and does not stop the rest.
+crossings:
+	mkdir -p build/crossings
+	status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
+			--out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.txt; \
+		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; \
+	for bench in $(HARD_POINT_BENCHES); do \
+		signoff sim $(CROSSINGS) $$bench --corner $(HARD_POINT) --samples 0 -j 1 \
+			--out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.txt; \
+		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; \
+	exit $$status
 
 # GENERATED NETLIST
 netlist:

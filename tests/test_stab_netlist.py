@@ -5,7 +5,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORE_CELLS = ("kaylo_ota", "kaylo_abl", "kaylo_buffer")
-REGULATOR_DECKS = ("reg", "offset", "stab", "step", "psrr", "iq", "startup", "noise")
+REGULATOR_DECKS = ("reg", "offset", "stab", "step", "psrr", "iq", "startup", "noise", "dropout", "headroom")
 
 # The stability bench puts its probes where kaylo.sp has its two straps, so it repeats the top
 # cell's wiring around kaylo_core. These tests hold the two copies together.
