@@ -7,7 +7,7 @@ KAYLO divider DC: tap ratio, string current, tree resistance, logic current and 
 * SUPPLIES AND LOAD
 VVIN VIN 0 {vdd}
 VVOUT VOUT 0 dc 1.2 ac 1
-CFB FB 0 0.3p
+CFB FB 0 0.65p  ; the OTA gate, as CFF counts it
 IFB 0 FB {ifb}
 
 * TRIM DRIVE FROM VIN OR GND THROUGH 10 KOHM
