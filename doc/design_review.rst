@@ -127,3 +127,75 @@ transmission gates. No fault that misses a limit was found.
      - minor
      - CFF counts 20 fF of wire and an 18 fF well estimate, 1.66 pF in all.
      - divider_dc at fast_hot; the extracted stab run, later
+
+Review of the first circuit
+---------------------------
+
+The first circuit was run at tt, at the three corners and at crossings of process, supply,
+temperature and passives, with 40 further mismatch draws. No binding row failed on the
+schematic. The rows below are the circuit and bench cases of that review, each with the run that
+now covers it. Every figure is a schematic figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At 10 mA the gain margin was 10.9 to 11.7 dB over 40 seeds at tt, set near 1 / T_ABL by
+       the unfiltered XM10F path. No row held it, and stab_post printed no figure when the
+       phase stayed above -180 deg.
+     - moderate
+     - The project's row gain_margin, at least 10 dB at the three loads, three corners and 40
+       seeds, on the phase margin's runs. XM10F is cut to 0.3 unit. Where the phase never
+       reaches -180 deg, gm_db is -20 log |T| at 100 MHz and the output says it is a bound.
+       The least margin over the 360 runs is 12.21 dB (fast_hot, 10 mA), with 12.7 dB or more
+       at nominal.
+     - stab bench with rows phase_margin and gain_margin; tests/test_stab_post.py
+   * - C2
+     - The load fell 20 us after the rise, before the output had recovered to 1 mV (46 us), and
+       the overshoot was the climb from that unsettled level.
+     - moderate
+     - 60 us at 10 mA, then 40 us at 10 uA. step_post takes the edge times from the deck's
+       ILOAD line and prints the recovery to 1 mV after each edge and the overshoot from the
+       level before the step (1.22 mV at tt, recovery 44.7 us and 24.3 us).
+     - step bench (row undershoot); tests/test_step_post.py
+   * - C3
+     - At slow_cold and 10 mA TAIL sat 22 mV above XM10's vdss and the tail was 8 % short.
+     - moderate
+     - M8b and M10 at L = 1 um, input pair unit 48/0.5 um, CFF regenerated. At slow_cold and
+       10 mA the margins are 86.8 mV (XM10S, XM10F) and 101.4 mV (XMT).
+     - headroom bench (blocks and crossings)
+   * - C4
+     - The start-up inrush, 55 to 60 mA at tt, was printed nowhere.
+     - moderate
+     - The start-up bench prints peak_iin_ma for both loads: 56.1 and 60.8 mA at tt, 68.8 mA at
+       ff, -20 C, 2.0 V.
+     - startup bench; tests/test_startup_post.py
+   * - C5
+     - At ff, -20 C, 2.0 V the start-up and quiescent transients stopped with 'timestep too
+       small' at VREF, and one mismatch draw left a trimmed sweep point with no operating point.
+     - serious for CI
+     - The supply ramp has a corner every 0.5 us. The start-up bench reaches its regulated
+       points by a dc sweep of the supply up from 1.5 V. The trim bench walks supply and load
+       along one path per temperature. No simulator option was changed.
+     - make crossings (startup, iq and trim at ff_cold_2v0)
+   * - C8
+     - Below 1.5 V the quiescent current ran away: 104 uA at 10 uA load and 162 uA at 10 mA (tt).
+     - moderate, outside the range
+     - Dropout bench from 1.5 V down to 1.1 V with stretch rows dropout (87 mV at tt) and
+       dropout_iq (3.6 uA at 1.3 V and 10 uA). The tail is not bounded yet: a resistor in
+       XM9B's drain collapsed the adaptive tail at slow_cold (see the failures).
+     - dropout bench
+   * - C9
+     - The crossed mirrors were named against the reference paper, and the 1:1000 copy error
+       was recorded nowhere.
+     - minor
+     - XM4a/XM4b and XM5a/XM5b swapped to the names of Section III of the CRCM-OTA paper, with
+       the shunt diodes M4c and M5c on the drains of M1a and M2a. The copy error (1.16, 1.07
+       and 1.03 at 10 uA, 1 mA and 10 mA) is noted at XM9B.
+     - ota_dc bench unchanged by the renaming

@@ -90,3 +90,73 @@ crossover was 0.6 to 0.75. The plan's rule placed the corner against the 10 mA c
 - Fix: the slow filter with 0.4 of the two units unfiltered (XM10F) and 1.6 filtered (XM10S).
   Nominal phase margins are 66 to 82 deg with gain margins of 10.7 dB or more over the three
   loads and corners, T_ABL at the crossover is at most 0.32, and the undershoot is 26 to 28 mV.
+
+Tail sinks near triode at slow_cold
+-----------------------------------
+
+At ss, -20 C, 1.5 V and 10 mA the OTA tail sat at 0.176 V while XM10S and XM10F needed a vdss
+of 0.154 V, which left them 22 mV from triode and the tail 8 % short (headroom bench). M10 ran
+at W/L = 2 in moderate inversion, and the cell's comment still claimed 0.25 V.
+
+- M8b and the two M10 were halved in length to 1 um at twice the width, which keeps their gate
+  area. vdss fell to 107 mV, for a margin of 70 mV, still short of the 80 mV rule.
+- The input pair's unit was doubled to 48/0.5 um. Its lower Vgs lifts TAIL by 17 mV to 0.194 V,
+  which gives margins of 86.8 mV for XM10S and XM10F and 101.4 mV for XMT. XMT runs in weak
+  inversion, and its vdss of about 93 mV cannot be cut further, so TAIL had to rise.
+- The wider pair doubles the OTA's input capacitance (0.43 to 0.70 pF over the corners, ota_ac
+  bench). CFF was regenerated from 0.65 pF of gate and is now 2.56 pF. The divider_dc bench's
+  stand-in load on FB followed, and its gain from VOUT to FB lies within 3.7 % of the ratio at
+  the three corners.
+
+Gain margin lost with the wider pair
+------------------------------------
+
+With the new sizes and XM10F still at 0.4 unit, the nominal gain margin at 10 mA fell to
+10.8 dB at tt and 10.3 dB at fast_hot (stab bench), against 12 dB wanted at nominal. Above the
+crossover only the unfiltered XM10F path acts, so the margin follows its share of the tail.
+
+- Attempt 1: XM10F at 0.2 unit (two fingers against eighteen). The gain margin rose to 15.9 dB
+  at fast_hot, but the undershoot reached 52.2 mV at slow_cold, since the tail now rises mostly
+  through the slow filter.
+- Fix: XM10F at 0.3 unit (three fingers against seventeen). The nominal gain margin is 13.1 dB
+  at tt and 12.7 dB at fast_hot, and over 40 seeds at the three corners and loads the least is
+  12.21 dB (fast_hot, 10 mA). The undershoot is 39.1 mV at slow_cold, up from 27.9 mV.
+
+Start-up stopped at ff, -20 C and 2.0 V
+---------------------------------------
+
+The start-up transient stopped with 'timestep too small' at VREF near VIN = 0.5 V (26 us into
+the ramp with the present sizes) at ff, -20 C, 2.0 V. The same run with the step held to 0.5 us
+on the ramp passed. The ramp now has a corner every 0.5 us (benches/ramp.inc), shared by the
+start-up and quiescent benches, so the time step is bounded on the ramp alone.
+
+With the transient mended, the light-load run reported no start-up: its regulated operating
+point at 2.0 V failed gmin and source stepping, and the 2 ms transient fallback solved the deck
+with the supply at the ramp's own start, VIN = 0, so the reference point was 0 V. The start-up
+post script caught it. Each regulated point is now reached by a dc sweep of the supply up from
+1.5 V, and the post script checks that the sweep ended at the corner's supply. The start-up then
+settles in 78.7 us at that crossing.
+
+Trimmed sweep point without an operating point
+----------------------------------------------
+
+For one mismatch draw outside the 40, the review found that the trim bench's point at -20 C,
+2.0 V and 10 uA failed every operating-point method, although a solution exists there. Each
+supply and temperature started a fresh operating point at 10 uA. The trim bench now walks supply
+and load along one path per temperature, from the trim point through every sweep point, in one
+dc sweep, so each point starts from its neighbour. That draw was not reproduced here, because
+the circuit changed under it. The trim bench at tt now takes 7.7 s against 15.9 s before.
+
+Adaptive tail in dropout
+------------------------
+
+Below 1.5 V the quiescent current runs away because XM9B copies XMP at a much larger Vsd once
+XMP is in triode: up to 104 uA at 10 uA load (near VIN = 1.15 V) and 162 uA at 10 mA (near
+1.25 V) at tt (dropout bench).
+
+- Attempt 1: a 49 kOhm rhigh in series with the drain of XM9B. At tt the peaks fell to 66 uA and
+  93 uA, but at slow_cold, 1.5 V and 10 mA XM9B left saturation, T_ABL fell from 0.19 to 0.02
+  and the crossover from 283 to 213 kHz. The adaptive tail collapsed inside the specified range,
+  so the resistor was removed.
+- Open: a copy that holds XM9B's drain at VOUT would track XMP into dropout. It needs VOUT and a
+  bias inside kaylo_abl, which is a change of the core's ports, and is left for a later step.
