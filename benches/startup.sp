@@ -18,10 +18,10 @@ set wr_vecnames
 save v(vout) v(vin) i(VSUP)
 
 * REGULATED POINTS
-* Each is reached by walking the supply up from 1.5 V. A fresh operating point at 2.0 V and
-* light load failed every method at ff and -20 C, and the transient fallback then settles at
-* the ramp's own start, VIN = 0.
-dc VSUP 1.5 $&vdd_deck 0.05
+* Each is reached by walking the supply up from 1.45 V, which leaves two points at least when the
+* corner's supply is 1.5 V. A fresh operating point at 2.0 V and light load failed every method
+* at ff and -20 C, and the transient fallback then settles at the ramp's own start, VIN = 0.
+dc VSUP 1.45 $&vdd_deck 0.05
 let vout_op = v(vout)[length(v(vout)) - 1]
 let vin_op = v(vin)[length(v(vin)) - 1]
 print vout_op vin_op > startup_op_light.txt
@@ -31,7 +31,7 @@ tran 1u 2m 0 2u
 wrdata startup_light.txt v(vout) i(VSUP)
 
 alter RLOAD = 120
-dc VSUP 1.5 $&vdd_deck 0.05
+dc VSUP 1.45 $&vdd_deck 0.05
 let vout_op = v(vout)[length(v(vout)) - 1]
 let vin_op = v(vin)[length(v(vin)) - 1]
 print vout_op vin_op > startup_op_full.txt

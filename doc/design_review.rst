@@ -180,8 +180,8 @@ now covers it. Every figure is a schematic figure.
      - At ff, -20 C, 2.0 V the start-up and quiescent transients stopped with 'timestep too
        small' at VREF, and one mismatch draw left a trimmed sweep point with no operating point.
      - serious for CI
-     - The supply ramp has a corner every 0.5 us. The start-up bench reaches its regulated
-       points by a dc sweep of the supply up from 1.5 V. The trim bench walks supply and load
+     - The supply ramp has a corner every 1 us. The start-up bench reaches its regulated
+       points by a dc sweep of the supply up from 1.45 V. The trim bench walks supply and load
        along one path per temperature. No simulator option was changed.
      - make crossings (startup, iq and trim at ff_cold_2v0)
    * - C8

@@ -134,7 +134,7 @@ With the transient mended, the light-load run reported no start-up: its regulate
 point at 2.0 V failed gmin and source stepping, and the 2 ms transient fallback solved the deck
 with the supply at the ramp's own start, VIN = 0, so the reference point was 0 V. The start-up
 post script caught it. Each regulated point is now reached by a dc sweep of the supply up from
-1.5 V, and the post script checks that the sweep ended at the corner's supply. The start-up then
+1.45 V, and the post script checks that the sweep ended at the corner's supply. The start-up then
 settles in 78.7 us at that crossing.
 
 Trimmed sweep point without an operating point
@@ -145,7 +145,7 @@ For one mismatch draw outside the 40, the review found that the trim bench's poi
 supply and temperature started a fresh operating point at 10 uA. The trim bench now walks supply
 and load along one path per temperature, from the trim point through every sweep point, in one
 dc sweep, so each point starts from its neighbour. That draw was not reproduced here, because
-the circuit changed under it. The trim bench at tt now takes 7.7 s against 15.9 s before.
+the circuit changed under it. The trim bench at tt takes 9.6 s of CPU, the same as before.
 
 Adaptive tail in dropout
 ------------------------
