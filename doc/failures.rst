@@ -126,9 +126,9 @@ Start-up stopped at ff, -20 C and 2.0 V
 ---------------------------------------
 
 The start-up transient stopped with 'timestep too small' at VREF near VIN = 0.5 V (26 us into
-the ramp with the present sizes) at ff, -20 C, 2.0 V. The same run with the step held to 0.5 us
-on the ramp passed. The ramp now has a corner every 0.5 us (benches/ramp.inc), shared by the
-start-up and quiescent benches, so the time step is bounded on the ramp alone.
+the ramp with the present sizes) at ff, -20 C, 2.0 V. The same run passed with a corner in the
+ramp every 0.5 us and every 1 us. The ramp now has a corner every 1 us (benches/ramp.inc), shared
+by the start-up and quiescent benches, so the time step is bounded on the ramp alone.
 
 With the transient mended, the light-load run reported no start-up: its regulated operating
 point at 2.0 V failed gmin and source stepping, and the 2 ms transient fallback solved the deck
