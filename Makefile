@@ -10,7 +10,7 @@ BLOCK_BENCHES := ota_dc ota_ac buffer_dc divider_dc headroom
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_1v5,ss_cold_2v0,ff_hot_1v5,ss_bcs,ff_wcs,ff_cold_2v0
 CROSSING_BENCHES := ota_dc buffer_dc divider_dc headroom reg
-HARD_POINT_BENCHES := startup iq trim
+HARD_POINT_BENCHES := startup iq
 HARD_POINT := ff_cold_2v0
 
 .PHONY: sim blocks crossings test netlist check-netlist pytest signoff stab $(BENCHES) $(BLOCK_BENCHES)
@@ -32,8 +32,9 @@ $(BLOCK_BENCHES):
 	signoff sim benches/blocks.toml $@ --corner $(CORNER) --samples $(SAMPLES)
 
 # CROSSINGS
-# Outside CI. Each block's shortest bench at every crossing, and the benches that once stopped at
-# the hard point, each run once. A failed run is reported at the end and does not stop the rest.
+# Outside CI. Each block's shortest bench once at every crossing, the benches that once stopped at
+# the hard point, and there the trim bench on 40 draws other than the sign-off's. A failed run is
+# reported at the end and does not stop the rest.
 crossings:
 	mkdir -p build/crossings
 	status=0; \
@@ -47,6 +48,9 @@ crossings:
 			--out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.txt; \
 		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; \
+	signoff sim $(CROSSINGS) trim --corner $(HARD_POINT) --samples 40 --seed 2 -j 2 \
+		--out build/crossings/trim 2>&1 | tee build/crossings/trim.txt; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	exit $$status
 
 # GENERATED NETLIST
