@@ -169,7 +169,8 @@ now covers it. Every figure is a schematic figure.
      - moderate
      - M8b and M10 at L = 1 um, input pair unit 48/0.5 um, CFF regenerated. At slow_cold and
        10 mA the margins are 86.8 mV (XM10S, XM10F) and 101.4 mV (XMT).
-     - headroom bench (blocks and crossings)
+     - headroom bench with the rows headroom_m10s, headroom_m10f and headroom_mt in
+       benches/blocks.toml; make crossings
    * - C4
      - The start-up inrush, 55 to 60 mA at tt, was printed nowhere.
      - moderate
