@@ -44,6 +44,7 @@ meas dc m9b_over_mb_1m find sense_error when iload=1m
 meas dc m9b_over_mb_10m find sense_error when iload=10m
 let mirror_error = 1000*@n.xabl.xm9b.nsg13_hv_pmos[ids]/iload - 1
 meas dc m9b_over_load_10u find mirror_error when iload=10u
+meas dc m9b_over_load_1m find mirror_error when iload=1m
 meas dc m9b_over_load_10m find mirror_error when iload=10m
 meas dc im9b_10u find @n.xabl.xm9b.nsg13_hv_pmos[ids] when iload=10u
 meas dc gmb_device_10u find @n.xbuf.xmb.nsg13_hv_pmos[gm] when iload=10u

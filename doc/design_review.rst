@@ -197,6 +197,6 @@ now covers it. Every figure is a schematic figure.
        was recorded nowhere.
      - minor
      - XM4a/XM4b and XM5a/XM5b swapped to the names of Section III of the CRCM-OTA paper, with
-       the shunt diodes M4c and M5c on the drains of M1a and M2a. The copy error (1.16, 1.07
-       and 1.03 at 10 uA, 1 mA and 10 mA) is noted at XM9B.
+       the shunt diodes M4c and M5c on the drains of M1a and M2a. The copy error, now 1.16,
+       1.07 and 1.04 at 10 uA, 1 mA and 10 mA (tt), is noted at XM9B.
      - ota_dc bench unchanged by the renaming
