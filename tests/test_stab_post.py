@@ -44,6 +44,7 @@ def test_bound_above_unity_at_the_end_is_negative():
     assert margin < 0
 
 
+@pytest.mark.filterwarnings("ignore:divide by zero:RuntimeWarning")
 @pytest.mark.parametrize("last", [0.0, np.nan])
 def test_garbled_end_of_sweep_fails(last):
     loop = poles(1e3, 10.0, 1e4)
