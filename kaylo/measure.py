@@ -118,6 +118,8 @@ def gain_margin(freq, loop_gain):
     unity-gain crossover on; None if the phase never reaches -180 degrees."""
     freq = np.asarray(freq, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
+    if not (np.all(np.isfinite(loop_gain)) and np.all(np.abs(loop_gain) > 0.0)):
+        raise MeasureError("loop gain holds a zero, an infinite or a NaN point")
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     magnitude_db = 20 * np.log10(np.abs(loop_gain))
 

@@ -125,6 +125,15 @@ def test_gain_margin_of_a_three_pole_loop():
     assert measure.gain_margin(freq, 2 * loop_gain) == pytest.approx(0.0, abs=0.05)
 
 
+@pytest.mark.parametrize("bad", [0.0, np.nan, np.inf])
+def test_gain_margin_refuses_a_garbled_point(bad):
+    freq = np.logspace(0, 6, 2001)
+    loop_gain = 4 / (1 + 1j * freq / 1e3) ** 3
+    loop_gain[1000] = bad
+    with pytest.raises(measure.MeasureError):
+        measure.gain_margin(freq, loop_gain)
+
+
 def test_gain_margin_is_none_without_a_phase_crossing():
     freq = np.logspace(0, 6, 61)
     assert measure.gain_margin(freq, two_pole(freq, 100, 10, 1e4)) is None
