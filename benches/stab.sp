@@ -1,4 +1,6 @@
 KAYLO loop gain with both loops closed, opened between OUT and VG
+.include cells/kaylo_inv.sp
+.include cells/kaylo_tgate.sp
 .include cells/kaylo_divider.sp
 .include cells/kaylo_core.sp
 .include benches/fixture.inc
@@ -12,9 +14,7 @@ VSUP vin 0 {vdd}
 XCORE vref fb vg_ota vg tail tail_abl vout_core ibias vin 0 kaylo_core
 XDIV vout fb trim0 trim1 trim2 trim3 trim4 vin 0 kaylo_divider
 RW_VOUT vout_core vout 0.2
-CW_VG vg 0 60f
 CW_FB fb 0 20f
-CW_TAIL tail 0 15f
 CW_VOUT vout 0 200f
 
 VPROBE_VG vg vg_ota dc 0 ac 0

@@ -101,9 +101,9 @@ def test_stability_bench_opens_both_straps():
 
 def test_a_changed_wire_load_is_caught(tmp_path):
     bench = (ROOT / "benches" / "stab.sp").read_text()
-    assert "CW_VG vg 0 60f" in bench
+    assert "CW_FB fb 0 20f" in bench
     changed = tmp_path / "stab.sp"
-    changed.write_text(bench.replace("CW_VG vg 0 60f", "CW_VG vg 0 90f"))
+    changed.write_text(bench.replace("CW_FB fb 0 20f", "CW_FB fb 0 30f"))
     assert stab_regulator(changed) != top_cell()
 
 
