@@ -1,0 +1,331 @@
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from draw import Canvas, Unit, nmos, pmos, snap  # noqa: E402
+
+OUTPUT = "build/layout/kaylo_core.gds"
+
+# DEVICE SIZES (cells/kaylo_ota.sp, kaylo_abl.sp, kaylo_buffer.sp)
+PASS_W, PASS_L = 2.1, 0.4           # one unit of XMP, XMB and XM9B
+PASS_ROWS = 20
+PASS_SEGMENT = 25                   # fingers between two well taps
+PAIR_W, PAIR_L = 4.0, 0.5           # finger of XM1A..XM2B
+MIRROR_W, MIRROR_L = 4.0, 2.0       # finger of XM4A..XM6B, two to a unit
+SINK_W, SINK_L = 6.0, 3.0           # finger of XM7A and XM7B
+BIAS_W, BIAS_L = 4.0, 4.0           # finger of XMB (OTA) and XMT
+ABL_W, ABL_L = 4.0, 2.0             # finger of XM8B, XM10S and XM10F
+BIAS_ORDER = "TTT TTBTT TTT"       # one of two rows: XMT fingers around half of the bias diode
+ABL_ORDER = "SMSS FMSMSMF SSMS"     # XM10S, XM8B, XM10F fingers; a space is a substrate tap
+RF = dict(w="0.5u", l="102.15u", b=19)
+RG = dict(w="0.5u", l="61.2u", b=9)
+RF_STRIPS, RG_STRIPS = 20, 10
+CF_SIZE = 40.0
+
+# NETS
+# Metal3 spines from left to right. VG and SENSE come first because only they run out of the pass
+# array, and GND and FILTER sit last so that CF can reach both.
+SPINE_NETS = ["VG", "SENSE", "VIN", "INP", "INN", "OUT", "TAIL", "ADAPT", "IBIAS",
+              "VA1", "VA2", "D4", "D5", "G7", "FILTER", "GND"]
+SPINE_PITCH = 1.0
+POWER = 1.2                         # VIN and VOUT tracks of the pass rows
+RING = 1.0
+ROW_GAP = 0.3
+
+
+def ntap(w):
+    return Unit("ntap", "VIN", w=w)
+
+
+def ptap(w):
+    return Unit("ptap", "GND", w=w)
+
+
+def pdummy(w, l, ng):
+    return pmos("VIN", "VIN", "VIN", w, l, ng)
+
+
+def ndummy(w, l, ng):
+    return nmos("GND", "GND", "GND", w, l, ng)
+
+
+# PASS DEVICE ARRAY
+def pass_row(kind):
+    unit = lambda ng: pmos("VIN", "VOUT", "VG", PASS_W, PASS_L, ng)  # noqa: E731
+    edge = pdummy(PASS_W, PASS_L, 2)
+    if kind == "dummy":
+        unit = lambda ng: pdummy(PASS_W, PASS_L, ng)  # noqa: E731
+    middle = [ntap(PASS_W)]
+    if kind == "centre":
+        # Mb and M9b sit in the middle of the array, in the same orientation as Mp.
+        middle = [ntap(PASS_W), pdummy(PASS_W, PASS_L, 1),
+                  pmos("VIN", "VG", "VG", PASS_W, PASS_L, 1), pdummy(PASS_W, PASS_L, 1),
+                  pmos("VIN", "SENSE", "VG", PASS_W, PASS_L, 1), pdummy(PASS_W, PASS_L, 1), ntap(PASS_W)]
+    return [ntap(PASS_W), edge, unit(PASS_SEGMENT)] + middle + [unit(PASS_SEGMENT), edge, ntap(PASS_W)]
+
+
+def draw_pass_array(canvas, x0, y0):
+    rows = ["dummy"] + ["pass"] * (PASS_ROWS // 2) + ["centre"] + ["pass"] * (PASS_ROWS // 2 - 1) + ["dummy"]
+    # Every pass row holds 2 x PASS_SEGMENT fingers of Mp, the centre row too.
+    assert sum(kind != "dummy" for kind in rows) * 2 * PASS_SEGMENT == 1000
+    y = y0
+    power_tracks = []
+    right = x0
+    for kind in rows:
+        gate = [] if kind == "dummy" else ["VG"]
+        tracks = [("VIN", POWER), ("VOUT", POWER)]
+        if kind == "centre":
+            tracks += [("VG", 0.36), ("SENSE", 0.36)]
+        row_right, active, top, _ = canvas.row(x0, y, pass_row(kind), gate, tracks, local=("VIN", "VOUT"))
+        right = max(right, row_right)
+        first = active + PASS_W + 0.5
+        power_tracks.append((first + POWER / 2, first + POWER + 0.6 + POWER / 2))
+        canvas.box("nwell", x0 - 0.8, active - 0.8, row_right + 0.8, active + PASS_W + 0.8)
+        y = top + ROW_GAP
+    return right, y, power_tracks
+
+
+# OTA
+def pair_rows():
+    finger = lambda d, g, ng: nmos("TAIL", d, g, PAIR_W, PAIR_L, ng)  # noqa: E731
+    parts = {
+        "1a": finger("VA1", "INP", 6), "2a": finger("VA2", "INN", 6),
+        "1b": finger("D4", "INP", 3), "2b": finger("D5", "INN", 3),
+    }
+    # Each row holds half of every device, the other row mirrors it, so all four share a centroid.
+    orders = [["1a", "2a", "1b", None, "2b", "2a", "1a"], ["2a", "1a", "2b", None, "1b", "1a", "2a"]]
+    rows = []
+    for order in orders:
+        units = [ptap(PAIR_W), ndummy(PAIR_W, PAIR_L, 1)]
+        units += [parts[name] if name else ptap(PAIR_W) for name in order]
+        units += [ndummy(PAIR_W, PAIR_L, 1), ptap(PAIR_W)]
+        rows.append(units)
+    return rows
+
+
+MIRROR_NETS = {  # drain, gate
+    "4a": ("D4", "D4"), "4b": ("VA2", "D4"), "5a": ("D5", "D5"), "5b": ("VA1", "D5"),
+    "4c": ("VA1", "VA1"), "5c": ("VA2", "VA2"), "6a": ("G7", "VA1"), "6b": ("OUT", "VA2"),
+}
+MIRROR_TOP = ["6a", "6b", "4b", "6a", "6b", "4a", "4c", "5b", "6b", "6a", "4b", "6b", "6a"]
+
+
+def mirror_rows():
+    # The lower row is the upper one turned about the array's centre with the 4 and 5 sides
+    # exchanged, so each crossed pair and M6a against M6b share a centroid.
+    swap = {"4": "5", "5": "4", "6": "6"}
+    bottom = [swap[name[0]] + name[1] for name in reversed(MIRROR_TOP)]
+    rows = []
+    for order in (bottom, MIRROR_TOP):
+        units = [ntap(MIRROR_W), pdummy(MIRROR_W, MIRROR_L, 1)]
+        for index, name in enumerate(order):
+            if index in (4, 9):
+                units.append(ntap(MIRROR_W))
+            drain, gate = MIRROR_NETS[name]
+            units.append(pmos("VIN", drain, gate, MIRROR_W, MIRROR_L, 2))
+        units += [pdummy(MIRROR_W, MIRROR_L, 1), ntap(MIRROR_W)]
+        rows.append(units)
+    return rows
+
+
+def sink_row():
+    a = nmos("GND", "G7", "G7", SINK_W, SINK_L, 2)
+    b = nmos("GND", "OUT", "G7", SINK_W, SINK_L, 2)
+    return [ptap(SINK_W), ndummy(SINK_W, SINK_L, 1), a, b, ptap(SINK_W), b, a,
+            ndummy(SINK_W, SINK_L, 1), ptap(SINK_W)]
+
+
+def bias_row():
+    kinds = {
+        "T": nmos("GND", "TAIL", "IBIAS", BIAS_W, BIAS_L, 1),
+        "B": nmos("GND", "IBIAS", "IBIAS", BIAS_W, BIAS_L, 1),
+    }
+    units = [ptap(BIAS_W), ndummy(BIAS_W, BIAS_L, 1)]
+    units += [kinds[c] if c != " " else ptap(BIAS_W) for c in BIAS_ORDER]
+    return units + [ndummy(BIAS_W, BIAS_L, 1), ptap(BIAS_W)]
+
+
+def abl_row():
+    kinds = {
+        "S": nmos("GND", "ADAPT", "FILTER", ABL_W, ABL_L, 1),
+        "F": nmos("GND", "ADAPT", "SENSE", ABL_W, ABL_L, 1),
+        "M": nmos("GND", "SENSE", "SENSE", ABL_W, ABL_L, 1),
+    }
+    units = [ptap(ABL_W), ndummy(ABL_W, ABL_L, 1)]
+    units += [kinds[c] if c != " " else ptap(ABL_W) for c in ABL_ORDER]
+    return units + [ndummy(ABL_W, ABL_L, 1), ptap(ABL_W)]
+
+
+def draw_analog(canvas, x0, y0):
+    stack = [
+        (abl_row(), ["SENSE", "FILTER"], ["GND", "SENSE", "ADAPT"], False),
+        (bias_row(), ["IBIAS"], ["GND", "TAIL", "IBIAS"], False),
+        (bias_row(), ["IBIAS"], ["GND", "TAIL", "IBIAS"], False),
+        (sink_row(), ["G7"], ["GND", "G7", "OUT"], False),
+    ]
+    for units in pair_rows():
+        stack.append((units, ["INP", "INN"], ["GND", "TAIL", "VA1", "VA2", "D4", "D5"], False))
+    for units in mirror_rows():
+        stack.append((units, ["D4", "D5", "VA1", "VA2"], ["VIN", "D4", "D5", "VA1", "VA2", "G7", "OUT"], True))
+
+    y = y0
+    right = x0
+    for units, gate, tracks, well in stack:
+        row_right, active, top, _ = canvas.row(x0, y, units, gate, [(net, 0.36) for net in tracks])
+        right = max(right, row_right)
+        w = max(unit.w for unit in units)
+        if well:
+            canvas.box("nwell", x0 - 0.8, active - 0.8, row_right + 0.8, active + w + 0.8)
+        y = top + (2.0 if well else ROW_GAP)
+    return right, y
+
+
+# RESISTORS
+def draw_resistor(canvas, x, y, params, strips, left_net, right_net, channel):
+    """A serpentine with a grounded dummy strip at each end; both terminals come out at the bottom."""
+    width = strips * 0.5 + (strips - 1) * 0.18
+    length = float(params["l"].rstrip("u"))
+    dummy_gap = 1.0
+    canvas.pcell("rhigh", x, y, **params)
+    for dummy_x, outer in ((x - dummy_gap - 0.5, x - dummy_gap - 1.1), (x + width + dummy_gap, x + width + dummy_gap + 1.1)):
+        canvas.pcell("rhigh", dummy_x, y, w="0.5u", l=params["l"], b=0)
+        low, high = sorted((dummy_x + 0.02, outer))
+        canvas.box("metal1", min(low, outer), y - 0.41, max(high, dummy_x + 0.48), y - 0.15)
+        canvas.box("metal1", min(low, outer), y + length, max(high, dummy_x + 0.48), y + length + 0.26)
+        canvas.box("metal1", outer - 0.15, channel["GND"] - 0.145, outer + 0.15, y + length + 0.26)
+        canvas.via(outer, channel["GND"], 0, 1)
+    terminals = [(x + 0.25, left_net), (x + width - 0.25, right_net)]
+    for xc, net in terminals:
+        canvas.box("metal1", xc - 0.2, channel[net] - 0.145, xc + 0.2, y - 0.2)
+        canvas.via(xc, channel[net], 0, 1)
+    return x + width + dummy_gap + 1.25, [(net, xc) for xc, net in terminals] + [("GND", x - dummy_gap - 1.1), ("GND", x + width + dummy_gap + 1.1)]
+
+
+# TOP
+def build(fault=None):
+    canvas = Canvas("kaylo_core")
+
+    pass_x = RING + 2.0
+    floor = RING + 3.0
+    spine_width = len(SPINE_NETS) * SPINE_PITCH
+
+    # Pass array first, since its width sets where the spines go.
+    probe = Canvas("probe")
+    pass_right, _, _ = draw_pass_array(probe, pass_x, floor)
+    spine_x0 = pass_right + 2.0
+    canvas.spines = {net: spine_x0 + (index + 0.5) * SPINE_PITCH for index, net in enumerate(SPINE_NETS)}
+    analog_x = spine_x0 + spine_width + 2.0
+
+    # VIN bar under the pass array, VOUT bar over it, both on TopMetal1
+    bar = 6.0
+    pass_y = floor + bar + 2.0
+    pass_right, pass_top, power_tracks = draw_pass_array(canvas, pass_x, pass_y)
+
+    # resistor channel at the foot of the analog column
+    channel_nets = ["GND", "SENSE", "FILTER", "VIN", "VG"]
+    channel = {net: floor + 0.5 + index * 0.8 for index, net in enumerate(channel_nets)}
+    res_y = floor + len(channel_nets) * 0.8 + 2.0
+    analog_y = res_y - 1.0
+    analog_right, analog_top = draw_analog(canvas, analog_x, analog_y)
+
+    res_x = analog_right + 3.0
+    res_right, rf_pins = draw_resistor(canvas, res_x, res_y, RF, RF_STRIPS, "SENSE", "FILTER", channel)
+    res_right, rg_pins = draw_resistor(canvas, res_right + 3.0, res_y, RG, RG_STRIPS, "VIN", "VG", channel)
+    pins = rf_pins + rg_pins
+    for net in channel_nets:
+        xs = [xc for name, xc in pins if name == net]
+        canvas.track(net, channel[net], min(xs) - 0.2, max(xs) + 0.2)
+
+    width = max(res_right, analog_right) + 2.0 + RING
+    height = max(pass_top + bar + 2.0, analog_top, res_y + 105.0) + 1.0 + RING
+
+    # POWER STRAPS
+    strap = 8.0
+    column = pass_right - pass_x
+    vin_strap = pass_x + column / 2 - strap / 2
+    vout_straps = [pass_x + column / 4 - strap / 2 - 2.0, pass_x + 3 * column / 4 - strap / 2 + 2.0]
+    for vin_y, vout_y in power_tracks:
+        canvas.stack(vin_strap, vin_y - POWER / 2, vin_strap + strap, vin_y + POWER / 2, 1, 3)
+        canvas.box("metal5", vin_strap, vin_y - 1.0, vin_strap + strap, vin_y + 1.0)
+        canvas.cuts(3, vin_strap, vin_y - POWER / 2, vin_strap + strap, vin_y + POWER / 2)
+        canvas.cuts(4, vin_strap, vin_y - 1.0, vin_strap + strap, vin_y + 1.0)
+        for x in vout_straps:
+            canvas.stack(x, vout_y - POWER / 2, x + strap, vout_y + POWER / 2, 1, 3)
+            canvas.box("metal5", x, vout_y - 1.0, x + strap, vout_y + 1.0)
+            canvas.cuts(3, x, vout_y - POWER / 2, x + strap, vout_y + POWER / 2)
+            canvas.cuts(4, x, vout_y - 1.0, x + strap, vout_y + 1.0)
+    vin_bar = (floor, floor + bar)
+    vout_bar = (pass_top + 1.0, pass_top + 1.0 + bar)
+    canvas.box("topmetal1", vin_strap, vin_bar[0], vin_strap + strap, pass_top - 1.0)
+    for x in vout_straps:
+        canvas.box("topmetal1", x, vin_bar[1] + 2.0, x + strap, vout_bar[1])
+    vin_spine = canvas.spines["VIN"]
+    canvas.box("topmetal1", pass_x, vin_bar[0], vin_spine + 1.0, vin_bar[1])
+    canvas.box("topmetal1", pass_x, vout_bar[0], pass_right, vout_bar[1])
+    # VIN bar down to its spine
+    column_y = (vin_bar[0] + 1.0, vin_bar[1] - 1.0)
+    canvas.box("metal3", vin_spine - 0.25, column_y[0], vin_spine + 0.25, column_y[1])
+    canvas.box("metal4", vin_spine - 0.6, column_y[0], vin_spine + 0.6, column_y[1])
+    canvas.box("metal5", vin_spine - 0.6, column_y[0], vin_spine + 0.6, column_y[1])
+    canvas.cuts(2, vin_spine - 0.25, column_y[0], vin_spine + 0.25, column_y[1])
+    canvas.cuts(3, vin_spine - 0.25, column_y[0], vin_spine + 0.25, column_y[1])
+    canvas.cuts(4, vin_spine - 0.6, column_y[0], vin_spine + 0.6, column_y[1])
+    canvas.reach("VIN", column_y[0])
+
+    # FILTER CAPACITOR
+    # The MIM lies above Metal5, so it is placed over the OTA rows. The bottom plate is GND.
+    gnd = canvas.spines["GND"]
+    filter_x = canvas.spines["FILTER"]
+    cf_x = filter_x - 2.0
+    cf_y = analog_top - CF_SIZE - 4.0
+    canvas.pcell("cmim", cf_x, cf_y, w=f"{CF_SIZE}u", l=f"{CF_SIZE}u")
+    low = cf_y + 2.0
+    canvas.box("metal4", gnd - 0.6, low, gnd + 0.6, low + 4.0)
+    canvas.cuts(2, gnd - 0.25, low, gnd + 0.25, low + 4.0)
+    canvas.cuts(3, gnd - 0.6, low, gnd + 0.6, low + 4.0)
+    canvas.reach("GND", low + 2.0)
+    tab = (cf_y - 4.0, cf_y + 1.5)
+    canvas.box("topmetal1", filter_x - 1.0, tab[0], filter_x + 1.0, tab[1])
+    canvas.box("metal5", filter_x - 0.6, tab[0], filter_x + 0.6, tab[0] + 2.0)
+    canvas.box("metal4", filter_x - 0.6, tab[0], filter_x + 0.6, tab[0] + 2.0)
+    canvas.box("metal3", filter_x - 0.25, tab[0], filter_x + 0.25, tab[0] + 2.0)
+    canvas.cuts(4, filter_x - 0.6, tab[0], filter_x + 0.6, tab[0] + 2.0)
+    canvas.cuts(3, filter_x - 0.25, tab[0], filter_x + 0.25, tab[0] + 2.0)
+    canvas.cuts(2, filter_x - 0.25, tab[0], filter_x + 0.25, tab[0] + 2.0)
+    canvas.reach("FILTER", tab[0] + 1.0)
+
+    # SUBSTRATE TIE RING
+    canvas.pcell("ptap1", 0, 0, w=f"{snap(width)}u", l=f"{RING}u")
+    canvas.pcell("ptap1", 0, height - RING, w=f"{snap(width)}u", l=f"{RING}u")
+    side = snap(height - 2 * RING - 1.2)
+    canvas.pcell("ptap1", 0, RING + 0.6, w=f"{RING}u", l=f"{side}u")
+    canvas.pcell("ptap1", width - RING, RING + 0.6, w=f"{RING}u", l=f"{side}u")
+    for x in (0, width - RING):
+        canvas.box("metal1", x + 0.1, 0.5, x + RING - 0.1, height - 0.5)
+    canvas.via(gnd, RING / 2, 0, 2, size=0.45)
+    canvas.reach("GND", RING / 2)
+
+    # SPINES AND PORTS
+    canvas.draw_spines()
+    for net in ["INP", "INN", "OUT", "VG", "TAIL", "ADAPT", "IBIAS", "GND"]:
+        low, high = canvas.spine_reach[net]
+        canvas.label("metal3", net, canvas.spines[net], (low + high) / 2, 0.2)
+    canvas.label("topmetal1", "VIN", pass_x + 4.0, sum(vin_bar) / 2, 2.0)
+    canvas.label("topmetal1", "VOUT", pass_x + 4.0, sum(vout_bar) / 2, 2.0)
+
+    canvas.box("tgo", -0.5, -0.5, width + 0.5, height + 0.5)
+    return canvas, (width, height)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the KAYLO core")
+    parser.add_argument("-o", "--output", default=OUTPUT)
+    args = parser.parse_args()
+    canvas, (width, height) = build()
+    canvas.write(args.output)
+    print(f"{args.output}: {width:.1f} x {height:.1f} um")
+
+
+if __name__ == "__main__":
+    main()
