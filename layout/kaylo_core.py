@@ -15,9 +15,13 @@ PAIR_W, PAIR_L = 4.0, 0.5           # finger of XM1A..XM2B
 MIRROR_W, MIRROR_L = 4.0, 2.0       # finger of XM4A..XM6B, two to a unit
 SINK_W, SINK_L = 6.0, 3.0           # finger of XM7A and XM7B
 BIAS_W, BIAS_L = 4.0, 4.0           # finger of XMB (OTA) and XMT
-ABL_W, ABL_L = 4.0, 2.0             # finger of XM8B, XM10S and XM10F
+ABL_W, ABL_L = 4.0, 1.0             # finger of XM8B, XM10S and XM10F
 BIAS_ORDER = "TTT TTBTT TTT"       # one of two rows: XMT fingers around half of the bias diode
-ABL_ORDER = "SMSS FMSMSMF SSMS"     # XM10S, XM8B, XM10F fingers; a space is a substrate tap
+ABL_FINGERS = {"M": 10, "S": 17, "F": 3}   # XM8B, XM10S, XM10F
+# The odd XM10S and XM10F counts cannot both be mirrored, so XM10F takes the centre and one
+# XM10S finger faces a dummy (D) beside it. A space is a substrate tap.
+ABL_HALF = "SMSSMSMF SMSSMS"
+ABL_ORDER = ABL_HALF + "SFD" + ABL_HALF[::-1]
 RF = dict(w="0.5u", l="102.15u", b=19)
 RG = dict(w="0.5u", l="61.2u", b=9)
 RF_STRIPS, RG_STRIPS = 20, 10
@@ -90,8 +94,8 @@ def draw_pass_array(canvas, x0, y0):
 def pair_rows():
     finger = lambda d, g, ng: nmos("TAIL", d, g, PAIR_W, PAIR_L, ng)  # noqa: E731
     parts = {
-        "1a": finger("VA1", "INP", 6), "2a": finger("VA2", "INN", 6),
-        "1b": finger("D4", "INP", 3), "2b": finger("D5", "INN", 3),
+        "1a": finger("VA1", "INP", 12), "2a": finger("VA2", "INN", 12),
+        "1b": finger("D5", "INP", 6), "2b": finger("D4", "INN", 6),
     }
     # Each row holds half of every device, the other row mirrors it, so all four share a centroid.
     orders = [["1a", "2a", "1b", None, "2b", "2a", "1a"], ["2a", "1a", "2b", None, "1b", "1a", "2a"]]
@@ -105,7 +109,7 @@ def pair_rows():
 
 
 MIRROR_NETS = {  # drain, gate
-    "4a": ("D4", "D4"), "4b": ("VA2", "D4"), "5a": ("D5", "D5"), "5b": ("VA1", "D5"),
+    "4a": ("D4", "D4"), "4b": ("VA1", "D4"), "5a": ("D5", "D5"), "5b": ("VA2", "D5"),
     "4c": ("VA1", "VA1"), "5c": ("VA2", "VA2"), "6a": ("G7", "VA1"), "6b": ("OUT", "VA2"),
 }
 MIRROR_TOP = ["6a", "6b", "4b", "6a", "6b", "4a", "4c", "5b", "6b", "6a", "4b", "6b", "6a"]
@@ -151,7 +155,9 @@ def abl_row():
         "S": nmos("GND", "ADAPT", "FILTER", ABL_W, ABL_L, 1),
         "F": nmos("GND", "ADAPT", "SENSE", ABL_W, ABL_L, 1),
         "M": nmos("GND", "SENSE", "SENSE", ABL_W, ABL_L, 1),
+        "D": ndummy(ABL_W, ABL_L, 1),
     }
+    assert all(ABL_ORDER.count(kind) == count for kind, count in ABL_FINGERS.items())
     units = [ptap(ABL_W), ndummy(ABL_W, ABL_L, 1)]
     units += [kinds[c] if c != " " else ptap(ABL_W) for c in ABL_ORDER]
     return units + [ndummy(ABL_W, ABL_L, 1), ptap(ABL_W)]
