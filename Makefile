@@ -32,8 +32,13 @@ netlist:
 check-netlist:
 	$(PYTHON) -m kaylo.gen_divider --check
 
+# DRAWN CORE
+.PHONY: layout
+layout:
+	$(PYTHON) layout/kaylo_core.py
+
 # WHAT CI RUNS
-test: check-netlist pytest signoff
+test: check-netlist layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

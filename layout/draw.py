@@ -112,6 +112,8 @@ class Canvas:
         self.variants = {}
         self.spines = {}        # net: x of its Metal3 spine
         self.spine_reach = {}   # net: [y low, y high] that its spine must cover
+        self.tracks = []        # net and box of every Metal2 track
+        self.spine_cuts = {}    # net: heights of its Via2 cuts
 
     # PRIMITIVES
     def layer(self, name):
@@ -122,12 +124,13 @@ class Canvas:
         y1, y2 = sorted((snap(y1), snap(y2)))
         self.top.shapes(self.layer(name)).insert(db.DBox(x1, y1, x2, y2))
 
-    def pcell(self, name, x, y, **params):
+    def pcell(self, name, x, y, rotation=0, **params):
+        """Place a kit PCell turned by rotation quarter turns anticlockwise about its origin."""
         key = (name, tuple(sorted(params.items())))
         if key not in self.variants:
             self.variants[key] = self.layout.create_cell(name, "SG13_dev", params)
         cell = self.variants[key]
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, snap(x), snap(y))))
         return cell
 
     def label(self, metal, net, x, y, half=0.5):
@@ -182,9 +185,27 @@ class Canvas:
         if spine and net in self.spines:
             spine = self.spines[net]
             x1, x2 = min(x1, spine - 0.25), max(x2, spine + 0.25)
-            self.cuts(1, spine - 0.25, y - width / 2, spine + 0.25, y + width / 2)
+            # A track that merges with one already on this spine shares its cut.
+            cuts = self.spine_cuts.setdefault(net, [])
+            if all(abs(y - other) > 0.5 for other in cuts):
+                self.cuts(1, spine - 0.25, y - width / 2, spine + 0.25, y + width / 2)
+                cuts.append(y)
             self.reach(net, y)
         self.box("metal2", x1, y - width / 2, x2, y + width / 2)
+        self.tracks.append((net, x1, y - width / 2, x2, y + width / 2))
+
+    def check_tracks(self, space=0.3):
+        """Refuse two Metal2 tracks that would touch or crowd each other."""
+        tracks = sorted(self.tracks, key=lambda track: track[2])
+        for index, (net, x1, y1, x2, y2) in enumerate(tracks):
+            for other, u1, v1, u2, v2 in tracks[index + 1:]:
+                if v1 >= y2 + space:
+                    break
+                if u1 >= x2 + space or x1 >= u2 + space:
+                    continue
+                touching = v1 <= y2 and u1 <= x2 and x1 <= u2
+                if other != net or not touching:
+                    raise ValueError(f"Metal2 tracks {net} at y {y1:.2f} and {other} at y {v1:.2f} are too close")
 
     # ROWS
     def row(self, x0, y0, units, gate_nets, sd_tracks, gap=0.3, tap_gap=0.8, local=()):

@@ -188,28 +188,35 @@ def draw_analog(canvas, x0, y0):
 
 
 # RESISTORS
-def draw_resistor(canvas, x, y, params, strips, left_net, right_net, channel):
-    """A serpentine with a grounded dummy strip at each end; both terminals come out at the bottom."""
+def draw_resistor(canvas, x, y, params, strips, top_net, bottom_net):
+    """A serpentine turned to run along x with a grounded dummy strip above and below it.
+
+    Every terminal faces the spines on the left. Returns the top of the block.
+    """
     width = strips * 0.5 + (strips - 1) * 0.18
     length = float(params["l"].rstrip("u"))
-    dummy_gap = 1.0
-    canvas.pcell("rhigh", x, y, **params)
-    for dummy_x, outer in ((x - dummy_gap - 0.5, x - dummy_gap - 1.1), (x + width + dummy_gap, x + width + dummy_gap + 1.1)):
-        canvas.pcell("rhigh", dummy_x, y, w="0.5u", l=params["l"], b=0)
-        low, high = sorted((dummy_x + 0.02, outer))
-        canvas.box("metal1", min(low, outer), y - 0.41, max(high, dummy_x + 0.48), y - 0.15)
-        canvas.box("metal1", min(low, outer), y + length, max(high, dummy_x + 0.48), y + length + 0.26)
-        canvas.box("metal1", outer - 0.15, channel["GND"] - 0.145, outer + 0.15, y + length + 0.26)
-        canvas.via(outer, channel["GND"], 0, 1)
-    terminals = [(x + 0.25, left_net), (x + width - 0.25, right_net)]
-    for xc, net in terminals:
-        canvas.box("metal1", xc - 0.2, channel[net] - 0.145, xc + 0.2, y - 0.2)
-        canvas.via(xc, channel[net], 0, 1)
-    return x + width + dummy_gap + 1.25, [(net, xc) for xc, net in terminals] + [("GND", x - dummy_gap - 1.1), ("GND", x + width + dummy_gap + 1.1)]
+    bottom = y + 2.3
+    canvas.pcell("rhigh", x, bottom + width, rotation=3, **params)
+    terminals = [(top_net, bottom + width - 0.25), (bottom_net, bottom + 0.25)]
+
+    # Dummies one micron off, each tied at both ends by a bar on its outer side
+    upper, lower = bottom + width + 1.5, bottom - 1.0
+    for edge, bar in ((upper, upper + 0.65), (lower, lower - 1.15)):
+        canvas.pcell("rhigh", x, edge, rotation=3, w="0.5u", l=params["l"], b=0)
+        canvas.box("metal1", x - 1.6, bar - 0.15, x + length + 0.41, bar + 0.15)
+        for end in (x - 0.41, x + length + 0.15):
+            canvas.box("metal1", end, edge - 0.48, end + 0.26, bar)
+        terminals.append(("GND", bar))
+
+    for net, yt in terminals:
+        canvas.box("metal1", x - 1.6, yt - 0.145, x - 0.2, yt + 0.145)
+        canvas.via(x - 1.45, yt, 0, 1)
+        canvas.track(net, yt, x - 1.6, x - 1.3)
+    return upper + 0.8
 
 
 # TOP
-def build(fault=None):
+def build():
     canvas = Canvas("kaylo_core")
 
     pass_x = RING + 2.0
@@ -223,54 +230,45 @@ def build(fault=None):
     canvas.spines = {net: spine_x0 + (index + 0.5) * SPINE_PITCH for index, net in enumerate(SPINE_NETS)}
     analog_x = spine_x0 + spine_width + 2.0
 
-    # VIN bar under the pass array, VOUT bar over it, both on TopMetal1
-    bar = 6.0
-    pass_y = floor + bar + 2.0
-    pass_right, pass_top, power_tracks = draw_pass_array(canvas, pass_x, pass_y)
-
-    # resistor channel at the foot of the analog column
-    channel_nets = ["GND", "SENSE", "FILTER", "VIN", "VG"]
-    channel = {net: floor + 0.5 + index * 0.8 for index, net in enumerate(channel_nets)}
-    res_y = floor + len(channel_nets) * 0.8 + 2.0
-    analog_y = res_y - 1.0
-    analog_right, analog_top = draw_analog(canvas, analog_x, analog_y)
-
-    res_x = analog_right + 3.0
-    res_right, rf_pins = draw_resistor(canvas, res_x, res_y, RF, RF_STRIPS, "SENSE", "FILTER", channel)
-    res_right, rg_pins = draw_resistor(canvas, res_right + 3.0, res_y, RG, RG_STRIPS, "VIN", "VG", channel)
-    pins = rf_pins + rg_pins
-    for net in channel_nets:
-        xs = [xc for name, xc in pins if name == net]
-        canvas.track(net, channel[net], min(xs) - 0.2, max(xs) + 0.2)
+    pass_right, pass_top, power_tracks = draw_pass_array(canvas, pass_x, floor)
+    analog_right, analog_top = draw_analog(canvas, analog_x, floor)
+    res_x = analog_x + 2.0
+    rg_top = draw_resistor(canvas, res_x, analog_top + 1.0, RG, RG_STRIPS, "VIN", "VG")
+    rf_top = draw_resistor(canvas, res_x, rg_top + 1.0, RF, RF_STRIPS, "SENSE", "FILTER")
+    res_right = res_x + float(RF["l"].rstrip("u")) + 0.41
 
     width = max(res_right, analog_right) + 2.0 + RING
-    height = max(pass_top + bar + 2.0, analog_top, res_y + 105.0) + 1.0 + RING
+    height = max(pass_top, rf_top) + 1.0 + RING
 
     # POWER STRAPS
+    # Two VOUT and two VIN straps on TopMetal1 take each row's tracks up to a VIN bar at the foot
+    # of the array and a VOUT bar at its head, both on TopMetal2, so no strap carries more than
+    # half of the 15 mA. The bars stay under 30 um, beyond which TopMetal2 needs slits.
     strap = 8.0
     column = pass_right - pass_x
-    vin_strap = pass_x + column / 2 - strap / 2
-    vout_straps = [pass_x + column / 4 - strap / 2 - 2.0, pass_x + 3 * column / 4 - strap / 2 + 2.0]
+    straps = [("VOUT" if k % 2 == 0 else "VIN", pass_x + column * (2 * k + 1) / 8 - strap / 2) for k in range(4)]
     for vin_y, vout_y in power_tracks:
-        canvas.stack(vin_strap, vin_y - POWER / 2, vin_strap + strap, vin_y + POWER / 2, 1, 3)
-        canvas.box("metal5", vin_strap, vin_y - 1.0, vin_strap + strap, vin_y + 1.0)
-        canvas.cuts(3, vin_strap, vin_y - POWER / 2, vin_strap + strap, vin_y + POWER / 2)
-        canvas.cuts(4, vin_strap, vin_y - 1.0, vin_strap + strap, vin_y + 1.0)
-        for x in vout_straps:
-            canvas.stack(x, vout_y - POWER / 2, x + strap, vout_y + POWER / 2, 1, 3)
-            canvas.box("metal5", x, vout_y - 1.0, x + strap, vout_y + 1.0)
-            canvas.cuts(3, x, vout_y - POWER / 2, x + strap, vout_y + POWER / 2)
-            canvas.cuts(4, x, vout_y - 1.0, x + strap, vout_y + 1.0)
-    vin_bar = (floor, floor + bar)
-    vout_bar = (pass_top + 1.0, pass_top + 1.0 + bar)
-    canvas.box("topmetal1", vin_strap, vin_bar[0], vin_strap + strap, pass_top - 1.0)
-    for x in vout_straps:
-        canvas.box("topmetal1", x, vin_bar[1] + 2.0, x + strap, vout_bar[1])
+        for net, x in straps:
+            y = vin_y if net == "VIN" else vout_y
+            canvas.stack(x, y - POWER / 2, x + strap, y + POWER / 2, 1, 3)
+            canvas.box("metal5", x, y - 1.0, x + strap, y + 1.0)
+            canvas.cuts(3, x, y - POWER / 2, x + strap, y + POWER / 2)
+            canvas.cuts(4, x, y - 1.0, x + strap, y + 1.0)
+    bar = 25.0
+    plates = {"VIN": (floor, floor + bar), "VOUT": (pass_top - bar, pass_top)}
+    for net, (low, high) in plates.items():
+        canvas.box("topmetal2", pass_x, low, pass_right, high)
+        canvas.label("topmetal2", net, pass_x + column / 2, (low + high) / 2, 2.0)
+    for net, x in straps:
+        low = floor if net == "VIN" else floor + 5.0
+        canvas.box("topmetal1", x, low, x + strap, pass_top)
+        canvas.cuts(5, x, plates[net][0], x + strap, plates[net][1])
+
+    # VIN from the last strap over to its spine
     vin_spine = canvas.spines["VIN"]
-    canvas.box("topmetal1", pass_x, vin_bar[0], vin_spine + 1.0, vin_bar[1])
-    canvas.box("topmetal1", pass_x, vout_bar[0], pass_right, vout_bar[1])
-    # VIN bar down to its spine
-    column_y = (vin_bar[0] + 1.0, vin_bar[1] - 1.0)
+    last = straps[-1][1]
+    canvas.box("topmetal1", last, floor, vin_spine + 1.0, floor + 4.0)
+    column_y = (floor + 0.5, floor + 3.5)
     canvas.box("metal3", vin_spine - 0.25, column_y[0], vin_spine + 0.25, column_y[1])
     canvas.box("metal4", vin_spine - 0.6, column_y[0], vin_spine + 0.6, column_y[1])
     canvas.box("metal5", vin_spine - 0.6, column_y[0], vin_spine + 0.6, column_y[1])
@@ -313,12 +311,11 @@ def build(fault=None):
     canvas.reach("GND", RING / 2)
 
     # SPINES AND PORTS
+    canvas.check_tracks()
     canvas.draw_spines()
     for net in ["INP", "INN", "OUT", "VG", "TAIL", "ADAPT", "IBIAS", "GND"]:
         low, high = canvas.spine_reach[net]
         canvas.label("metal3", net, canvas.spines[net], (low + high) / 2, 0.2)
-    canvas.label("topmetal1", "VIN", pass_x + 4.0, sum(vin_bar) / 2, 2.0)
-    canvas.label("topmetal1", "VOUT", pass_x + 4.0, sum(vout_bar) / 2, 2.0)
 
     canvas.box("tgo", -0.5, -0.5, width + 0.5, height + 0.5)
     return canvas, (width, height)

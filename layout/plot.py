@@ -7,7 +7,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 LAYER_PROPERTIES = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (36, 0), (126, 0), (128, 0)}
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (36, 0), (126, 0), (128, 0), (134, 0)}
 TITLE = "kaylo_core, drawn core (made by layout/plot.py from build/layout/kaylo_core.gds)"
 SIZE = 900                  # pixels a side
 
