@@ -1,0 +1,126 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+import kaylo_core as core  # noqa: E402
+from draw import Canvas, Unit, nmos, pmos  # noqa: E402
+
+
+def shapes(cell, layer):
+    layout = cell.layout()
+    index = layout.find_layer(*layer)
+    region = db.Region(cell.begin_shapes_rec(index)).merged()
+    return sorted((box.left * layout.dbu, box.right * layout.dbu) for box in (p.bbox() for p in region.each()))
+
+
+# THE KIT'S PCELL GEOMETRY
+@pytest.mark.parametrize("unit", [
+    nmos("S", "D", "G", 4.0, 0.5, 12),
+    nmos("S", "D", "G", 6.0, 3.0, 2),
+    nmos("S", "D", "G", 4.0, 1.0, 1),
+    pmos("S", "D", "G", 2.1, 0.4, 25),
+    pmos("S", "D", "G", 4.0, 2.0, 2),
+], ids=lambda unit: f"{unit.kind}-{unit.l}-{unit.ng}")
+def test_unit_matches_pcell(unit):
+    canvas = Canvas("case")
+    cell = canvas.pcell(unit.kind + "HV", 0, 0, w=f"{round(unit.w * unit.ng, 3)}u", l=f"{unit.l}u", ng=unit.ng)
+    (left, right), = shapes(cell, (1, 0))
+    assert right - left == pytest.approx(unit.width(), abs=1e-3)
+    stripes = [(low + high) / 2 for low, high in shapes(cell, (8, 0))]
+    assert stripes == pytest.approx([offset for _, offset in unit.stripes()], abs=1e-3)
+    gates = [(low + high) / 2 for low, high in shapes(cell, (5, 0))]
+    assert gates == pytest.approx(unit.gate_centres(), abs=1e-3)
+
+
+def test_stripes_alternate_source_and_drain():
+    assert [net for net, _ in pmos("S", "D", "G", 4.0, 2.0, 2).stripes()] == ["S", "D", "S"]
+    assert Unit("ntap", "VIN", w=4.0).stripes() == [("VIN", 0.5)]
+
+
+# TRACK SPACING
+def test_crowded_tracks_are_refused():
+    canvas = Canvas("case")
+    canvas.track("A", 0.0, 0.0, 5.0)
+    canvas.track("B", 0.5, 1.0, 4.0)
+    with pytest.raises(ValueError, match="too close"):
+        canvas.check_tracks()
+
+
+def test_merged_tracks_of_one_net_pass():
+    canvas = Canvas("case")
+    canvas.track("A", 0.0, 0.0, 5.0)
+    canvas.track("A", 0.2, 1.0, 4.0)
+    canvas.track("B", 1.0, 0.0, 5.0)
+    canvas.check_tracks()
+
+
+# MATCHING
+def placed(rows):
+    """Centre of every placed unit, by drain and gate, from rows drawn one above the other."""
+    canvas = Canvas("case")
+    found = []
+    y = 0.0
+    for units, gate_nets, sd_nets in rows:
+        _, active, top, units_at = canvas.row(0.0, y, units, gate_nets, [(net, 0.36) for net in sd_nets])
+        for unit, x in units_at:
+            if unit.tap or unit.dummy:
+                continue
+            found.append(((unit.d, unit.g), x + unit.width() / 2, active, unit.ng * unit.w))
+        y = top + 1.0
+    return found
+
+
+def centroid(found, devices):
+    weight = sum(area for key, _, _, area in found if key in devices)
+    x = sum(x * area for key, x, _, area in found if key in devices) / weight
+    y = sum(y * area for key, _, y, area in found if key in devices) / weight
+    return x, y
+
+
+def test_input_pair_shares_one_centroid():
+    tracks = ["GND", "TAIL", "VA1", "VA2", "D4", "D5"]
+    found = placed([(units, ["INP", "INN"], tracks) for units in core.pair_rows()])
+    devices = [("VA1", "INP"), ("D5", "INP"), ("VA2", "INN"), ("D4", "INN")]
+    centre = centroid(found, devices)
+    for device in devices:
+        assert centroid(found, [device]) == pytest.approx(centre, abs=0.01)
+
+
+def test_mirror_pairs_share_a_centroid():
+    tracks = ["VIN", "D4", "D5", "VA1", "VA2", "G7", "OUT"]
+    found = placed([(units, ["D4", "D5", "VA1", "VA2"], tracks) for units in core.mirror_rows()])
+    names = core.MIRROR_NETS
+    centre = centroid(found, list(names.values()))
+    assert centroid(found, [names["6a"]]) == pytest.approx(centre, abs=0.01)
+    assert centroid(found, [names["6b"]]) == pytest.approx(centre, abs=0.01)
+    for suffix in "abc":
+        assert centroid(found, [names["4" + suffix], names["5" + suffix]]) == pytest.approx(centre, abs=0.01)
+    counts = {name: sum(key == nets for key, _, _, _ in found) for name, nets in names.items()}
+    assert counts == {"4a": 1, "4b": 3, "5a": 1, "5b": 3, "4c": 1, "5c": 1, "6a": 8, "6b": 8}
+
+
+def test_abl_centroids_together():
+    found = placed([(core.abl_row(), ["SENSE", "FILTER"], ["GND", "SENSE", "ADAPT"])])
+    centre = centroid(found, [("SENSE", "SENSE")])
+    pitch = core.ABL_L + 0.38 + 0.3 + 0.3
+    for device in [("ADAPT", "FILTER"), ("ADAPT", "SENSE")]:
+        assert abs(centroid(found, [device])[0] - centre[0]) < 0.1 * pitch
+
+
+def test_pass_array_holds_1000_units_with_mb_and_m9b_near_its_centre():
+    units = [unit for kind in ["pass"] * (core.PASS_ROWS - 1) + ["centre"] for unit in core.pass_row(kind)]
+    assert sum(unit.ng for unit in units if unit.d == "VOUT") == 1000
+    centre = core.pass_row("centre")
+    singles = [index for index, unit in enumerate(centre) if unit.d in ("VG", "SENSE")]
+    assert len(singles) == 2
+    middle = (len(centre) - 1) / 2
+    assert all(abs(index - middle) <= 2 for index in singles)
+
+
+# THE CORE
+def test_core_fits_its_floorplan():
+    _, (width, height) = core.build()
+    assert width <= 200.0 and height <= 200.0
