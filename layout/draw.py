@@ -104,6 +104,22 @@ def pmos(s, d, g, w, l, ng=1):
     return Unit("pmos", s, d, g, w, l, ng)
 
 
+def unit_positions(units, gap=0.3, tap_gap=0.8):
+    """Left edge of every unit in a row from 0, and the row's width."""
+    positions = []
+    x = 0.0
+    for index, unit in enumerate(units):
+        if index:
+            x += tap_gap if (unit.tap or units[index - 1].tap) else gap
+        positions.append(x)
+        x += unit.width()
+    return positions, x
+
+
+def row_width(units, gap=0.3, tap_gap=0.8):
+    return unit_positions(units, gap, tap_gap)[1]
+
+
 class Canvas:
     def __init__(self, name):
         self.layout = db.Layout()
@@ -211,7 +227,8 @@ class Canvas:
     def row(self, x0, y0, units, gate_nets, sd_tracks, gap=0.3, tap_gap=0.8, local=()):
         """Place units left to right with a gate channel below and a source-drain channel above.
 
-        sd_tracks lists (net, width) from the active upward. Returns the row's extent and track heights.
+        sd_tracks lists (net, width) from the active upward, and nets in local keep to their own
+        tracks. Returns the right edge, the foot of the active, the top and the placed units.
         """
         w = max(unit.w for unit in units if not unit.tap)
         gate_y = {}
@@ -221,9 +238,11 @@ class Canvas:
             y += TRACK + TRACK_SPACE
         active = y + 0.5
         sd_y = {}
+        widths = {}
         y = active + w + 0.5
         for net, width in sd_tracks:
             sd_y[net] = y + width / 2
+            widths[sd_y[net]] = width
             y += width + max(TRACK_SPACE, 0.6 if width > 0.39 else 0)
         top = y - TRACK_SPACE + 0.3
 
@@ -233,16 +252,9 @@ class Canvas:
             low, high = spans.get((net, y_track), (x, x))
             spans[(net, y_track)] = (min(low, x), max(high, x))
 
-        x = x0
-        previous = None
-        placed = []
-        for unit in units:
-            if previous is not None:
-                x += tap_gap if (unit.tap or previous.tap) else gap
-            placed.append((unit, x))
-            x += unit.width()
-            previous = unit
-        right = x
+        positions, length = unit_positions(units, gap, tap_gap)
+        placed = [(unit, x0 + x) for unit, x in zip(units, positions)]
+        right = x0 + length
 
         for unit, x in placed:
             if unit.tap:
@@ -261,8 +273,7 @@ class Canvas:
                 touch(net, yt, xc)
 
         for (net, yt), (low, high) in spans.items():
-            width = dict(sd_tracks).get(net, TRACK) if yt in sd_y.values() else TRACK
-            self.track(net, yt, low - PAD / 2, high + PAD / 2, width, spine=net not in local)
+            self.track(net, yt, low - PAD / 2, high + PAD / 2, widths.get(yt, TRACK), spine=net not in local)
 
         return right, active, top, placed
 
@@ -273,6 +284,7 @@ class Canvas:
         self.box("poly", first, active - 0.58, last, active - 0.18)
         for xc in centres:
             self.box("cont", xc - 0.08, active - 0.46, xc + 0.08, active - 0.30)
+        # dummy gate, source and drain tied under the row
         if unit.dummy:
             self.box("metal1", x + 0.07, active - 0.51, x + unit.width() - 0.07, active - 0.25)
             for _, offset in unit.stripes():
@@ -288,4 +300,6 @@ class Canvas:
     def write(self, path):
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        self.layout.write(str(path), options)

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import Canvas, Unit, nmos, pmos, snap  # noqa: E402
+from draw import Canvas, Unit, nmos, pmos, row_width, snap  # noqa: E402
 
 OUTPUT = "build/layout/kaylo_core.gds"
 
@@ -56,27 +56,28 @@ def ndummy(w, l, ng):
 
 # PASS DEVICE ARRAY
 def pass_row(kind):
-    unit = lambda ng: pmos("VIN", "VOUT", "VG", PASS_W, PASS_L, ng)  # noqa: E731
     edge = pdummy(PASS_W, PASS_L, 2)
     if kind == "dummy":
-        unit = lambda ng: pdummy(PASS_W, PASS_L, ng)  # noqa: E731
+        segment = pdummy(PASS_W, PASS_L, PASS_SEGMENT)
+    else:
+        segment = pmos("VIN", "VOUT", "VG", PASS_W, PASS_L, PASS_SEGMENT)
     middle = [ntap(PASS_W)]
     if kind == "centre":
         # Mb and M9b sit in the middle of the array, in the same orientation as Mp.
         middle = [ntap(PASS_W), pdummy(PASS_W, PASS_L, 1),
                   pmos("VIN", "VG", "VG", PASS_W, PASS_L, 1), pdummy(PASS_W, PASS_L, 1),
                   pmos("VIN", "SENSE", "VG", PASS_W, PASS_L, 1), pdummy(PASS_W, PASS_L, 1), ntap(PASS_W)]
-    return [ntap(PASS_W), edge, unit(PASS_SEGMENT)] + middle + [unit(PASS_SEGMENT), edge, ntap(PASS_W)]
+    return [ntap(PASS_W), edge, segment] + middle + [segment, edge, ntap(PASS_W)]
+
+
+PASS_KINDS = ["dummy"] + ["pass"] * (PASS_ROWS // 2) + ["centre"] + ["pass"] * (PASS_ROWS // 2 - 1) + ["dummy"]
 
 
 def draw_pass_array(canvas, x0, y0):
-    rows = ["dummy"] + ["pass"] * (PASS_ROWS // 2) + ["centre"] + ["pass"] * (PASS_ROWS // 2 - 1) + ["dummy"]
-    # Every pass row holds 2 x PASS_SEGMENT fingers of Mp, the centre row too.
-    assert sum(kind != "dummy" for kind in rows) * 2 * PASS_SEGMENT == 1000
     y = y0
     power_tracks = []
     right = x0
-    for kind in rows:
+    for kind in PASS_KINDS:
         gate = [] if kind == "dummy" else ["VG"]
         tracks = [("VIN", POWER), ("VOUT", POWER)]
         if kind == "centre":
@@ -92,10 +93,11 @@ def draw_pass_array(canvas, x0, y0):
 
 # OTA
 def pair_rows():
-    finger = lambda d, g, ng: nmos("TAIL", d, g, PAIR_W, PAIR_L, ng)  # noqa: E731
     parts = {
-        "1a": finger("VA1", "INP", 12), "2a": finger("VA2", "INN", 12),
-        "1b": finger("D5", "INP", 6), "2b": finger("D4", "INN", 6),
+        "1a": nmos("TAIL", "VA1", "INP", PAIR_W, PAIR_L, 12),
+        "2a": nmos("TAIL", "VA2", "INN", PAIR_W, PAIR_L, 12),
+        "1b": nmos("TAIL", "D5", "INP", PAIR_W, PAIR_L, 6),
+        "2b": nmos("TAIL", "D4", "INN", PAIR_W, PAIR_L, 6),
     }
     # Each row holds half of every device, the other row mirrors it, so all four share a centroid.
     orders = [["1a", "2a", "1b", None, "2b", "2a", "1a"], ["2a", "1a", "2b", None, "1b", "1a", "2a"]]
@@ -223,10 +225,7 @@ def build():
     floor = RING + 3.0
     spine_width = len(SPINE_NETS) * SPINE_PITCH
 
-    # Pass array first, since its width sets where the spines go.
-    probe = Canvas("probe")
-    pass_right, _, _ = draw_pass_array(probe, pass_x, floor)
-    spine_x0 = pass_right + 2.0
+    spine_x0 = pass_x + max(row_width(pass_row(kind)) for kind in PASS_KINDS) + 2.0
     canvas.spines = {net: spine_x0 + (index + 0.5) * SPINE_PITCH for index, net in enumerate(SPINE_NETS)}
     analog_x = spine_x0 + spine_width + 2.0
 
