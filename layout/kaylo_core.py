@@ -16,12 +16,9 @@ MIRROR_W, MIRROR_L = 4.0, 2.0       # finger of XM4A..XM6B, two to a unit
 SINK_W, SINK_L = 6.0, 3.0           # finger of XM7A and XM7B
 BIAS_W, BIAS_L = 4.0, 4.0           # finger of XMB (OTA) and XMT
 ABL_W, ABL_L = 4.0, 1.0             # finger of XM8B, XM10S and XM10F
-BIAS_ORDER = "TTT TTBTT TTT"       # one of two rows: XMT fingers around half of the bias diode
+BIAS_FINGERS = {"T": 10, "B": 1}    # XMT and the OTA's XMB in each of two rows
 ABL_FINGERS = {"M": 10, "S": 17, "F": 3}   # XM8B, XM10S, XM10F
-# The odd XM10S and XM10F counts cannot both be mirrored, so XM10F takes the centre and one
-# XM10S finger faces a dummy (D) beside it. A space is a substrate tap.
-ABL_HALF = "SMSSMSMF SMSSMS"
-ABL_ORDER = ABL_HALF + "SFD" + ABL_HALF[::-1]
+TAP_SPAN = 16.0                     # um between substrate taps in the bias and ABL rows
 RF = dict(w="0.5u", l="102.15u", b=19)
 RG = dict(w="0.5u", l="61.2u", b=9)
 RF_STRIPS, RG_STRIPS = 20, 10
@@ -36,6 +33,29 @@ SPINE_PITCH = 1.0
 POWER = 1.2                         # VIN and VOUT tracks of the pass rows
 RING = 1.0
 ROW_GAP = 0.3
+
+
+def symmetric_order(counts, tap_span):
+    """A row of fingers mirrored about its middle, as a string of device letters.
+
+    The odd device with the fewest fingers takes the middle. Any other odd device puts its last
+    finger beside the middle, facing a dummy (D), which moves its centroid by a fraction of a
+    pitch. A space marks a substrate tap: the first sits tap_span / 2 fingers from the middle on
+    each side, the others tap_span fingers apart.
+    """
+    odd = sorted((count, name) for name, count in counts.items() if count % 2)
+    halves = {name: count // 2 for name, count in counts.items()}
+    length = sum(halves.values())
+    half = []
+    for step in range(length):
+        # the device furthest behind its even share goes next
+        name = max(halves, key=lambda key: (halves[key] * (step + 1) / length - half.count(key), halves[key]))
+        half.append(name)
+    for start in range(len(half) - max(1, tap_span // 2), 0, -tap_span):
+        half.insert(start, " ")
+    middle = [name for _, name in odd[1:]] + [odd[0][1]] if odd else []
+    middle += ["D"] * (len(odd) - 1)
+    return "".join(half) + "".join(middle) + "".join(reversed(half))
 
 
 def ntap(w):
@@ -148,7 +168,8 @@ def bias_row():
         "B": nmos("GND", "IBIAS", "IBIAS", BIAS_W, BIAS_L, 1),
     }
     units = [ptap(BIAS_W), ndummy(BIAS_W, BIAS_L, 1)]
-    units += [kinds[c] if c != " " else ptap(BIAS_W) for c in BIAS_ORDER]
+    span = int(TAP_SPAN // (kinds["T"].width() + 0.3))
+    units += [kinds[c] if c != " " else ptap(BIAS_W) for c in symmetric_order(BIAS_FINGERS, span)]
     return units + [ndummy(BIAS_W, BIAS_L, 1), ptap(BIAS_W)]
 
 
@@ -159,9 +180,9 @@ def abl_row():
         "M": nmos("GND", "SENSE", "SENSE", ABL_W, ABL_L, 1),
         "D": ndummy(ABL_W, ABL_L, 1),
     }
-    assert all(ABL_ORDER.count(kind) == count for kind, count in ABL_FINGERS.items())
     units = [ptap(ABL_W), ndummy(ABL_W, ABL_L, 1)]
-    units += [kinds[c] if c != " " else ptap(ABL_W) for c in ABL_ORDER]
+    span = int(TAP_SPAN // (kinds["S"].width() + 0.3))
+    units += [kinds[c] if c != " " else ptap(ABL_W) for c in symmetric_order(ABL_FINGERS, span)]
     return units + [ndummy(ABL_W, ABL_L, 1), ptap(ABL_W)]
 
 

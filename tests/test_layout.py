@@ -110,6 +110,21 @@ def test_abl_centroids_together():
         assert abs(centroid(found, [device])[0] - centre[0]) < 0.1 * pitch
 
 
+@pytest.mark.parametrize("counts", [
+    {"M": 10, "S": 17, "F": 3}, {"T": 10, "B": 1}, {"A": 4, "B": 3, "C": 1}, {"A": 6, "B": 2},
+], ids=str)
+def test_symmetric_order(counts):
+    order = core.symmetric_order(counts, 4)
+    taps = [index for index, name in enumerate(order) if name == " "]
+    assert taps == [len(order) - 1 - index for index in reversed(taps)]
+    fingers = order.replace(" ", "")
+    middle = (len(fingers) - 1) / 2
+    for name, count in counts.items():
+        positions = [index for index, letter in enumerate(fingers) if letter == name]
+        assert len(positions) == count
+        assert abs(sum(positions) / count - middle) <= 1 / count + 1e-9
+
+
 def test_pass_array_holds_1000_units_with_mb_and_m9b_near_its_centre():
     units = [unit for kind in ["pass"] * (core.PASS_ROWS - 1) + ["centre"] for unit in core.pass_row(kind)]
     assert sum(unit.ng for unit in units if unit.d == "VOUT") == 1000
