@@ -69,7 +69,7 @@ def region(layout, top, layer):
 
 
 def disc(radius, dbu, sides=256):
-    """A polygon that contains the disc of this radius, so no tie is moved closer than it is."""
+    """A polygon drawn around the disc of this radius, which reaches at most 0.01 % beyond it."""
     reach = radius / math.cos(math.pi / sides) / dbu
     points = [db.Point(round(reach * math.cos(2 * math.pi * k / sides)), round(reach * math.sin(2 * math.pi * k / sides)))
               for k in range(sides)]
