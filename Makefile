@@ -61,12 +61,18 @@ check-netlist:
 	$(PYTHON) -m kaylo.gen_divider --check
 
 # DRAWN CORE
-.PHONY: layout
+# Magic writes a device a finger; the benches simulate the reduced netlist.
+.PHONY: layout extract
 layout:
 	$(PYTHON) layout/kaylo_core.py
 
+extract: layout
+	signoff extract -D extracted_core= signoff/kaylo_core.toml kaylo_core
+	$(PYTHON) layout/extracted.py build/extracted/kaylo_core.spice -o build/layout/kaylo_core_extracted.spice \
+		--core cells/kaylo_core.sp --cells cells
+
 # WHAT CI RUNS
-test: check-netlist layout pytest signoff
+test: check-netlist extract pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
