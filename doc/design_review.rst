@@ -185,6 +185,33 @@ now covers it. Every figure is a schematic figure.
        points by a dc sweep of the supply up from 1.45 V. The trim bench walks supply and load
        along one path per temperature. No simulator option was changed.
      - make crossings (startup, iq and trim at ff_cold_2v0)
+   * - C6
+     - The trim procedure passed a file with VOUT in mV or above VIN and then rejected every die.
+       Its half-LSB bound rejected 0.8 % of readings inside the span, all above 1.2 V. A last
+       line cut inside a number was trimmed, a die shorted to 0 V refused the whole lot, and a
+       byte-order mark, a Latin-1 byte or a UTF-16 file gave a misleading error or a
+       traceback. A refusal left the old table in place. Seven changes to the rules passed the
+       tests.
+     - serious
+     - Readings no die can give refuse the file, and a die within 50 mV of 0 V or of VIN is
+       rejected alone. The bound is half of the die's own step. The file must end in a newline
+       and is read as UTF-8 with or without a byte-order mark. A refusal removes the old table,
+       and an output path equal to the input is refused. Cases stand on both sides of every
+       bound, and each of the seven rule changes was applied to a scratch copy and failed a
+       test.
+     - tests/test_trim.py with the trim cases in tests/cases; trim bench (40 seeds a corner)
+   * - C7
+     - phase_margin accepted a sweep that ended above unity, the undershoot window was not
+       pinned, gain_margin took the first -180 deg crossing, two worst-picks were untested, and
+       PSRR and noise had no known-answer test.
+     - moderate
+     - A sweep ending with |T| at or above 1 is refused. The undershoot is taken between the
+       edge and the stop only. The gain margin is the least over every -180 deg crossing from
+       the crossover on. The worst-picks of the trim and start-up benches, PSRR and the
+       integrated noise are tested functions of kaylo/measure.py, and the psrr and noise
+       benches compute their figures through them.
+     - tests/test_measure.py, tests/test_bench_post.py; psrr and noise at tt gave the same
+       figures as the decks' own measures had before the change
    * - C8
      - Below 1.5 V the quiescent current ran away: 104 uA at 10 uA load and 162 uA at 10 mA (tt).
      - moderate, outside the range
