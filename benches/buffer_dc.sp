@@ -2,7 +2,7 @@ KAYLO buffer and adaptive bias, operating points and VG impedance
 
 * SUPPLIES AND CELLS
 VIN vin 0 {vdd}
-XBUF vg vout vin kaylo_buffer
+XBUF vg vout vin 0 kaylo_buffer
 XABL vg tail vin 0 kaylo_abl
 VOUT vout 0 1.2
 VTAIL tail 0 0.35

@@ -3,5 +3,5 @@
 * stability bench can open both loops outside the drawn core.
 XOTA INP INN OUT TAIL IBIAS VIN GND kaylo_ota
 XABL VG ADAPT VIN GND kaylo_abl
-XBUF VG VOUT VIN kaylo_buffer
+XBUF VG VOUT VIN GND kaylo_buffer
 .ends kaylo_core
