@@ -227,3 +227,60 @@ now covers it. Every figure is a schematic figure.
        the shunt diodes M4c and M5c on the drains of M1a and M2a. The copy error, now 1.16,
        1.07 and 1.04 at 10 uA, 1 mA and 10 mA (tt), is noted at XM9B.
      - ota_dc bench unchanged by the renaming
+
+Review of the layout and model plan
+-----------------------------------
+
+The plan for the drawn core, its extraction and the model was read against the requirement and
+the kit's PCells by a reviewer who had no part in it. The rows below cover that review. The
+model's row L4 waits for the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Magic writes one device a finger. The drawn core comes back with 1,442 MOS instances
+       (1,234 fingers and 208 shorted dummies) against 22 schematic devices, which would make
+       every regulator run several times slower.
+     - serious
+     - layout/extracted.py merges parallel fingers of one device (same gate, bulk, model,
+       length and pair of drain and source nets) into one instance with widths, fingers and
+       junction areas summed by net, and keeps every capacitor. The core becomes 28 instances.
+       Both configurations simulate this netlist, which signoff holds to the schematic and to
+       Magic's capacitance. The core configuration's row runs without mismatch samples.
+     - tests/test_extracted.py (a known reduction, areas on swapped fingers, garbled
+       netlists); make extract; the stab runs' time in the README
+   * - L2
+     - With kaylo_core listed in place of its three cells, signoff finds no subcircuit of the
+       OTA, the adaptive loop or the buffer for LVS.
+     - serious
+     - The core's cell entry names all four schematic files.
+     - LVS of signoff/kaylo_core.toml (25 devices and 10 ports match)
+   * - L3
+     - The extraction drops the cells' .nodeset hints, without which an operating point of the
+       regulator took about 700 gmin iterations.
+     - serious
+     - layout/extracted.py restates each hint of the instantiated cells on the extracted net
+       name (xota_g7 for xota.g7), and fails when a hinted net is missing.
+     - tests/test_extracted.py (hints restated, a missing net refused); reg, offset, psrr and
+       stab at tt on the extracted core converged by gmin stepping without the transient
+       fallback (make sim)
+   * - L4
+     - A first model would take the input error from I(Mb) alone, leave out the adaptive tail
+       and could count the load effect twice.
+     - serious
+     - Input error from I(Mb) + I(RG) and It = If + I(ADAPT) at each load, load effect in the
+       input error alone.
+     - model bench and row model_match, not built yet (signoff/pending)
+   * - L5
+     - A bound of 0.4 on T_ABL allows a gain margin of 8 dB, and 10.7 dB at nominal left too
+       little against 40 seeds.
+     - serious
+     - The gain margin is the bound, 10 dB for every seed, with 12 dB or more at nominal.
+     - stab runs with the project's row gain_margin (C1)

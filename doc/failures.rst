@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met in simulation, with its cause and the fix. Every figure here comes
-from schematic runs of the named bench; none is extracted or from the model.
+Each entry is a failure met in simulation or in the layout checks, with its cause and the fix.
+Every simulated figure here comes from schematic runs of the named bench; none is extracted or
+from the model. The layout entries come from the kit's DRC deck and LVS run by signoff.
 
 Pass device too small at slow_cold
 ----------------------------------
@@ -160,3 +161,35 @@ XMP is in triode: up to 104 uA at 10 uA load (near VIN = 1.15 V) and 162 uA at 1
   so the resistor was removed.
 - Open: a copy that holds XM9B's drain at VOUT would track XMP into dropout. It needs VOUT and a
   bias inside kaylo_abl, which is a change of the core's ports, and is left for a later step.
+
+Drawn core against the kit's rules
+----------------------------------
+
+The first drawings of the core (layout/kaylo_core.py) failed the kit's DRC deck in five places,
+each mended in the script:
+
+- M2.d: the 0.29 um Metal2 pad where the tie ring joins the GND spine was under the least area.
+  It is now 0.45 um square.
+- M2.b: a VIN track of the pass rows, run out to its spine, ended 0.02 um from a VIN track of the
+  mirror rows. The pass rows' VIN and VOUT now keep their own tracks, the VG and SENSE spines come
+  first, and the script refuses Metal2 tracks closer than 0.3 um.
+- Sal.e, Rhi.a, Rhi.d and Rhi.f: dummy rhigh strips at the serpentine's own 0.18 um pitch merged
+  their salicide block with it. The dummies now stand 1 um off.
+- Slt.c.TM2: TopMetal2 plates over half the pass array were 52 um wide and needed slits. The
+  supplies are now TopMetal2 bars 25 um tall.
+- V2.a: two tracks of one net on one spine made overlapping Via2 cuts. They share one cut.
+
+RG's body was on the wrong net
+------------------------------
+
+kaylo_buffer gave RG's third terminal as VIN, because the cell had no ground pin, but the drawn
+rhigh lies on the substrate and Magic extracts its body on GND. LVS does not compare resistor
+bodies, so the check passed. The buffer cell now has a GND pin and RG's body is on it, as drawn.
+
+A latch-up slip that no check caught
+------------------------------------
+
+Taking the inner substrate taps out of the tail rows (worst distance 16.7 um) or the ABL row
+(15.5 um) was tried as the planted layout fault, but the taps of the neighbouring rows still held
+every N+ area within 20 um, so the own LU.b measurement rightly found nothing. The planted fault
+is instead XM9B copied from XMB with its drain left on VG, which LVS catches.
