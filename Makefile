@@ -12,16 +12,19 @@ CROSSING_CORNERS := ss_cold_1v5,ss_cold_2v0,ff_hot_1v5,ss_bcs,ff_wcs,ff_cold_2v0
 CROSSING_BENCHES := ota_dc buffer_dc divider_dc headroom reg
 HARD_POINT_BENCHES := startup iq
 HARD_POINT := ff_cold_2v0
+EXTRACTED := build/layout/kaylo_core_extracted.spice
+CORE_SOURCES := layout/kaylo_core.py layout/draw.py layout/extracted.py \
+	cells/kaylo_core.sp cells/kaylo_ota.sp cells/kaylo_abl.sp cells/kaylo_buffer.sp
 
 .PHONY: sim blocks crossings test netlist check-netlist pytest signoff stab $(BENCHES) $(BLOCK_BENCHES)
 
 # REGULATOR AT ONE CORNER
 sim: $(BENCHES) stab
 
-$(BENCHES):
+$(BENCHES): $(EXTRACTED)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES)
 
-stab:
+stab: $(EXTRACTED)
 	signoff sim $(CONFIG) stab --corner $(CORNER) --samples $(SAMPLES) --at $(STAB_LOADS)
 
 # BLOCKS ALONE
@@ -62,14 +65,18 @@ check-netlist:
 
 # DRAWN CORE
 # Magic writes a device a finger; the benches simulate the reduced netlist.
+
 .PHONY: layout extract
 layout:
 	$(PYTHON) layout/kaylo_core.py
 
 extract: layout
 	signoff extract -D extracted_core= signoff/kaylo_core.toml kaylo_core
-	$(PYTHON) layout/extracted.py build/extracted/kaylo_core.spice -o build/layout/kaylo_core_extracted.spice \
+	$(PYTHON) layout/extracted.py build/extracted/kaylo_core.spice -o $(EXTRACTED) \
 		--core cells/kaylo_core.sp --cells cells
+
+$(EXTRACTED): $(CORE_SOURCES)
+	$(MAKE) extract
 
 # WHAT CI RUNS
 test: check-netlist extract pytest signoff
