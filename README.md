@@ -5,18 +5,21 @@ of a wearable patch. It runs from a 1.5 to 2.0 V battery rail, supplies 10 uA to
 1 uF off-chip capacitor (10 mOhm ESR), and draws under 5 uA of quiescent current. The error
 amplifier is a current-reusing current-mode OTA (CRCM-OTA) whose tail is raised by an adaptive
 bias loop that senses a 1:1000 copy of the load current. A 5-bit rhigh divider, trimmed once in
-production at 1 mA and 27 C, sets the output. Every device is sg13_hv.
+production at 1 mA and 27 C, sets the output. Every device is sg13_hv. The OTA, the adaptive
+loop and the buffer with the pass device are drawn as one core (kaylo_core, 190 x 181 um), and
+every regulator bench simulates that core as extracted.
 
 ```
  VIN ──┬──────────────┬─────────────────────┬──────────────────────┐
        │              │               RG ┌──┴──┐ Mb (1 unit)      │ Mp (1000 units)
- VREF ─┤INP           │       VG ────────┴─────┴──────────────────┴──► VOUT ─┬─ 1 uF, 10 mOhm (off chip)
-       │  kaylo_ota   ├─ OUT ─┤                                              │  10 uA to 10 mA
- FB  ──┤INN (CRCM)    │       └─► kaylo_abl: M9b (1 unit) ─► M8b ─┬─ RF,CF ─► M10S (1.6 units)
-       │              │                                           └──────────► M10F (0.4 unit)
-       │              ├─ TAIL ◄──────────────────────────── M10S + M10F drains
+ VREF ─┤INP           │  VG ──────────────┴─────┴──────────────────┴──► VOUT ─┬─ 1 uF, 10 mOhm (off chip)
+       │  kaylo_ota   ├─ OUT ═══ strap ═══ VG                                 │  10 uA to 10 mA
+ FB  ──┤INN (CRCM)    │        VG ─► kaylo_abl: M9b (1 unit) ─► M8b ─┬─ RF,CF ─► M10S (1.7 units)
+       │              │                                              └─────────► M10F (0.3 unit)
+       │              ├─ TAIL ═══ strap ═══ ADAPT ◄──────────────── M10S + M10F drains
  IBIAS ┤100 nA in     │
        └──────────────┘
+       └────────────────── kaylo_core (drawn) ──────────────────────────────┘
  TRIM[4:0] ─► 5-level transmission-gate tree ─► FB ◄── 32 taps of the rhigh string ◄── VOUT
                                                 FB ◄── CFF (MIM) ◄───────────────────── VOUT
               └───────────────────── kaylo_divider ──────────────────────┘
@@ -24,36 +27,56 @@ production at 1 mA and 27 C, sets the output. Every device is sg13_hv.
 
 ## Results
 
-Every figure below is a schematic figure: the transistors with estimated wire loads, since no
-layout exists yet. Each comes from the named bench in the `signoff run signoff/kaylo.toml` of
-the last .ci/run, at the corners of the specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.5 V,
--20 C; fast_hot: ff, 2.0 V, 85 C).
+Limits are the specification's. Every figure comes from the named bench in the sign-off run of
+the last .ci/run (`signoff run signoff/kaylo.toml` and `signoff run signoff/kaylo_core.toml`), at
+the corners of the specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.5 V, -20 C; fast_hot: ff,
+2.0 V, 85 C). The netlist column says what was simulated. "Extracted core" is the drawn core as
+extracted by Magic and reduced by layout/extracted.py, with the divider, its trim tree and the
+top-level wires as schematic; signoff's own table calls these rows "met on the schematic",
+because the divider has no layout.
 
-| Row | Figure | Limit | Worst | Where | Run |
-|---|---|---|---|---|---|
-| function_tt | untrimmed output error, code 16, worst load | at most 36 mV | 5.63 mV | tt | reg |
-| function | the same at every corner | at most 36 mV | 5.90 mV | fast_hot | reg |
-| vout_trimmed | trimmed output error over 1.5 to 2.0 V, -20 to 85 C, 10 uA to 10 mA | at most 15 mV | 5.15 mV | slow_cold, seed 16 | trim, 40 seeds a corner |
-| offset_sigma | OTA input offset sigma in the closed loop at 1 mA | at most 4 mV | 2.40 mV | tt | offset, 40 seeds a corner |
-| phase_margin | phase margin, both loops closed | at least 45 deg | 64.7 deg | fast_hot, 10 mA, seed 6 | stab, 3 loads, 40 seeds a corner |
-| undershoot | 10 uA to 10 mA step, 100 ns edges | at most 60 mV | 27.9 mV | slow_cold | step |
-| psrr | supply rejection at 1 kHz, 10 uA | at least 40 dB | 62.4 dB | slow_cold | psrr |
-| startup | settling after a 100 us supply ramp | at most 1000 us | 112.6 us | slow_cold | startup |
-| iq | quiescent current at 10 uA load | at most 5 uA | 3.66 uA | tt | iq |
-| model_match | model against transistors | at most 1.5 mV | not built | | |
-| noise (stretch) | output noise, 10 Hz to 100 kHz, 1 mA | at most 60 uVrms | 39.5 uVrms | tt | noise |
-| trim_yield (stretch) | model dies within 10 mV | at least 99 % | not built | | |
+| Row | Figure | Limit | Worst | Margin | Where | Run | Netlist |
+|---|---|---|---|---|---|---|---|
+| function_tt | untrimmed output error, code 16, worst load | at most 36 mV | 5.51 mV | 30.5 mV | tt | reg | extracted core |
+| function | the same at every corner | at most 36 mV | 5.70 mV | 30.3 mV | fast_hot | reg | extracted core |
+| vout_trimmed | trimmed output error over 1.5 to 2.0 V, -20 to 85 C, 10 uA to 10 mA | at most 15 mV | 4.77 mV | 10.2 mV | tt, sample 31 | trim, 40 samples a corner | extracted core |
+| offset_sigma | OTA input offset sigma in the closed loop at 1 mA | at most 4 mV | 1.36 mV | 2.64 mV | tt | offset, 40 samples | extracted core |
+| phase_margin | phase margin, both loops closed | at least 45 deg | 68.7 deg | 23.7 deg | fast_hot, 10 mA, sample 22 | stab, 3 loads, 40 samples a corner | extracted core |
+| core_phase_margin | the same around the core alone | at least 45 deg | 69.6 deg | 24.6 deg | fast_hot, 10 mA | stab, 3 loads, no samples | extracted core |
+| undershoot | 10 uA to 10 mA step, 100 ns edges | at most 60 mV | 38.8 mV | 21.2 mV | slow_cold | step | extracted core |
+| psrr | supply rejection at 1 kHz, 10 uA | at least 40 dB | 61.2 dB | 21.2 dB | slow_cold | psrr | extracted core |
+| startup | settling after a 100 us supply ramp | at most 1000 us | 114.5 us | 885 us | slow_cold | startup | extracted core |
+| iq | quiescent current at 10 uA load | at most 5 uA | 3.66 uA | 1.34 uA | tt | iq | extracted core |
+| model_match | model against transistors | at most 1.5 mV | not built | | | | |
+| noise (stretch) | output noise, 10 Hz to 100 kHz, 1 mA, from .noise | at most 60 uVrms | 36.3 uVrms | 23.7 uVrms | fast_hot | noise | extracted core |
+| trim_yield (stretch) | model dies within 10 mV | at least 99 % | not built | | | | |
 
-The project adds two rows of its own to the start-up bench: the output at the end of the run lies
-within 10 mV of the regulated operating point (worst 6.7 uV), and that point within 36 mV of
-1.200 V (worst 5.89 mV). The stability bench also prints the gain margin, which is 10.7 dB or
-more at the nominal corners, and the adaptive loop's return ratio at the crossover, at most 0.32.
-The planted fault (tests/faults/ota_output_mirror.patch) is caught by function_tt. The whole of
-.ci/run took 440 s on 8 cores, and a sign-off run of the previous revision took 3,030 CPU
-seconds.
+The project holds these rows of its own:
 
-Limits are the specification's. Rows judged on the extracted core wait for the layout, and the
-model row waits for the Python model (see signoff/pending).
+| Row | Figure | Bound | Worst | Where | Run | Netlist |
+|---|---|---|---|---|---|---|
+| gain_margin | gain margin, both loops closed | at least 10 dB | 12.16 dB | fast_hot, 10 mA, sample 1 | stab, 3 loads, 40 samples a corner | extracted core |
+| startup_final | end of start-up from the regulated point | at most 10 mV | 0.0015 mV | tt | startup | extracted core |
+| startup_regulated | regulated point of the start-up bench from 1.200 V | at most 36 mV | 5.70 mV | fast_hot | startup | extracted core |
+| dropout (stretch) | VIN - VOUT at 10 mA where VOUT has fallen 1 % | at most 300 mV | 92.2 mV | slow_cold | dropout | extracted core |
+| dropout_iq (stretch) | quiescent current at 1.3 V, 10 uA | at most 5 uA | 3.90 uA | fast_hot | dropout | extracted core |
+| core_latchup | N+ areas with a part beyond 20 um of a substrate tie (LU.b) | 0 | 0 | | rules | drawn core |
+| core_wide_space | spaces below the wide-metal rules | 0 | 0 | | rules | drawn core |
+
+The core passes the kit's DRC deck and LVS (25 devices and 10 ports match) in
+signoff/kaylo_core.toml, which ends SIGNOFF PASS. The adaptive loop's return ratio at the main
+loop's crossover is at most 0.24 over every stab run. The start-up bench also prints the peak
+supply current during the ramp, 60.8 mA at tt, 45.2 mA at slow_cold and 58.1 mA at fast_hot.
+After the load step the output recovers to within 1 mV in 32.6 to 51.6 us, and the overshoot
+after the step down is at most 1.19 mV. Two of the 360 stab runs (tt and slow_cold, 10 mA) reached
+their operating point only through the 2 ms transient fallback, which the benches accept once
+the output regulates.
+
+Both planted faults are caught: tests/faults/ota_output_mirror.patch (an OTA output mirror on
+the wrong diode, made in the schematic and the layout alike) by function_tt, and
+tests/faults/sense_copy_on_vg.patch (the sense device drawn as a copy of Mb, drain on VG) by LVS.
+Below 1.5 V the quiescent current still runs away (up to 162 uA near 1.25 V at 10 mA, tt),
+which is listed in signoff/pending. The model row waits for the Python model.
 
 ## Pins
 
@@ -67,55 +90,90 @@ model row waits for the Python model (see signoff/pending).
 | TRIM0 to TRIM4 | input | trim code, static CMOS levels from VIN; TRIM0 is the LSB, code 16 is nominal |
 
 One trim LSB moves the output by 0.2 % (2.4 mV). Code 0 gives -3.2 % and code 31 gives +3.0 %.
+KAYLO has no logic: the TRIM pins are static levels into a tree of transmission gates.
+
+## Drawn core
+
+![kaylo_core, drawn](doc/plots/kaylo_core_layout.png)
+
+The plot is made by layout/plot.py from the GDS that layout/kaylo_core.py writes (drawn layout,
+no simulation). The core is 189.9 x 181.1 um. Mp is twenty rows of 2 x 25 units with dummy
+fingers at the edges and dummy rows above and below, and Mb and M9b are single units at the
+centre of the array. The input pair, the 26 PMOS mirror units, M7 and the tail are common-centroid
+or interleaved rows with dummies, RF and RG are rhigh serpentines with dummy strips, and CF lies
+over the OTA. VIN and VOUT run on TopMetal2 bars, and a substrate tie ring closes the core.
+
+| Port | Net |
+|---|---|
+| INP, INN | OTA inputs (VREF and FB) |
+| OUT | OTA output, strapped to VG in the top cell |
+| VG | gate of Mb, Mp and M9b |
+| TAIL | OTA tail, strapped to ADAPT in the top cell |
+| ADAPT | drains of M10S and M10F |
+| VOUT, IBIAS, VIN, GND | as the pins |
+
+OUT and VG, and TAIL and ADAPT, stay apart in the core so that the stab bench can open both loops
+outside it. Magic extracts the core as 1,442 MOS fingers (208 of them shorted dummies) and 116
+capacitors; layout/extracted.py merges parallel fingers into 28 devices, keeps every capacitor
+and restates the cells' operating-point hints. layout/rules.py measures LU.b and the wide-metal
+spacing rules on the GDS as well as the kit's deck.
 
 ## Set-up
 
-The kit is taken from `$PDK_ROOT/ihp-sg13g2`, and ngspice 45, Python 3 with numpy and pytest,
-and `signoff` must be on the path. `signoff` is the project's sign-off command, which the project
-needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+The kit is taken from `$PDK_ROOT/ihp-sg13g2`, and ngspice 45, Python 3 with numpy, pytest and the
+klayout module, and `signoff` (with the Magic, Netgen and KLayout that it runs) must be on the
+path. `signoff` is the project's sign-off command, which the project needs and does not contain.
+Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 | Command | What it does |
 |---|---|
-| `make sim` | every bench of the regulator at the typical corner, printing its figures |
-| `make test` | what CI runs: the divider netlist against its generator, pytest, then `signoff run` on every configuration in signoff/ |
+| `make sim` | draws and extracts the core if needed, then every bench of the regulator at the typical corner, printing its figures |
+| `make test` | what CI runs: the divider netlist against its generator, the core drawn and extracted, pytest, then `signoff run` on every configuration in signoff/ |
 
 `make reg CORNER=slow_cold` (or any bench name) runs one bench at one corner, `SAMPLES=40` adds
-the fixed-seed mismatch runs, and `make netlist` regenerates cells/kaylo_divider.sp from
-kaylo/divider.py. `make blocks` runs the block benches (ota_dc, ota_ac, buffer_dc, divider_dc),
-which carry no row of the specification and stay out of the sign-off run.
+the fixed-seed mismatch runs, `make extract` draws the core into build/layout/ and reduces its
+extraction, and `make netlist` regenerates cells/kaylo_divider.sp from kaylo/divider.py.
+`make blocks` runs the block benches (ota_dc, ota_ac, buffer_dc, divider_dc, headroom) on the
+schematic cells, and `make crossings` runs the crossing runs recorded in doc/crossings.rst. Both
+stay out of the sign-off run.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a cell; kaylo_divider.sp is generated by kaylo/gen_divider.py |
+| layout/ | the core's klayout.db script, the extraction reduction, the rule measurements, the layout plot |
 | benches/ | ngspice decks, with Python post-processing where a figure needs it |
 | kaylo/ | tap table, divider generator, production trim procedure, measurements |
-| signoff/ | the locked limits, the sign-off configuration and the list of open items |
+| signoff/ | the locked limits, the two sign-off configurations and the list of open items |
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, design failures |
+| doc/ | design review, design failures, crossing runs, the layout plot |
 
 ## Benches
 
-Wall time of one `signoff sim` run at tt on this machine, single-threaded ngspice.
+CPU time of one `signoff sim` run at tt on this machine, single-threaded ngspice, with the
+extracted core. The whole CI run's time is given under Results.
 
-| Bench | What it runs | Prints | Time |
+| Bench | What it runs | Prints | CPU |
 |---|---|---|---|
-| reg | dc sweep of the load from 10 uA to 10 mA at code 16 | vout_err_mv, the three outputs, load regulation | 4.0 s |
-| trim | trim point at 1 mA, 27 C, 1.8 V; the production trim; the chosen code at 1.5 and 2.0 V, -20, 27 and 85 C, each over the three loads | vout_err_mv, trim_code | 15.9 s |
-| offset | operating point at 1 mA | vos_mv, V(FB) - V(VREF) | 2.5 s |
-| stab | double injection at VG, current injection at TAIL, at the load of `--at iload` | pm_deg, gm_db, t_abl, fc_khz | 6.4 s |
-| step | 10 uA to 10 mA and back, 100 ns edges, 20 us after each edge | undershoot_mv, overshoot_mv | 6.8 s |
-| psrr | AC on VIN at 10 uA | psrr_db, also at 100 Hz and 100 kHz | 3.3 s |
-| iq | 100 us supply ramp into 120 kOhm, mean input current over the last 0.5 ms of 3 ms | iq_ua | 5.7 s |
-| startup | 100 us supply ramp into 120 kOhm and into 120 Ohm, 2 ms each | settle_us, final_err_mv, op_err_mv | 8.4 s |
-| noise | .noise at 1 mA, 10 Hz to 100 kHz | vn_uvrms | 5.0 s |
+| reg | dc sweep of the load from 10 uA to 10 mA at code 16 | vout_err_mv, the three outputs, load regulation | 5.1 s |
+| trim | trim point at 1 mA, 27 C, 1.8 V; the production trim; the chosen code over 1.5 and 2.0 V, -20, 27 and 85 C and the three loads, along one path a temperature | vout_err_mv, trim_code | 11.6 s |
+| offset | operating point at 1 mA | vos_mv, V(FB) - V(VREF) | 5.1 s |
+| stab | kaylo_core opened between OUT and VG (double injection) and between ADAPT and TAIL (current injection), at the load of `--at iload` | pm_deg, gm_db, t_abl, fc_khz | 4.2 s a load |
+| step | 10 uA to 10 mA and back, 100 ns edges, 60 us at 10 mA | undershoot_mv, overshoot_mv from the level before the step, recovery to 1 mV after each edge | 6.9 s |
+| psrr | AC on VIN at 10 uA | psrr_db, also at 100 Hz and 100 kHz | 4.9 s |
+| iq | 100 us supply ramp into 120 kOhm, mean input current over the last 0.5 ms of 3 ms | iq_ua | 8.0 s |
+| startup | 100 us supply ramp into 120 kOhm and into 120 Ohm, 2 ms each | settle_us, final_err_mv, op_err_mv, peak_iin_ma | 11.8 s |
+| noise | .noise at 1 mA, 10 Hz to 100 kHz | vn_uvrms | 6.3 s |
+| dropout | VIN from 1.5 V down to 1.1 V at 10 uA and 10 mA | dropout_mv, iq_1v3_ua | 7.1 s |
+| rules (core) | LU.b and wide-metal spacing on the GDS | lub_violations, wide_space_violations | under 3 s |
 
 The benches share fixture.inc (reference through 10 kOhm, 100 nA bias referred to VIN with
-200 MOhm, TRIM pins from VIN through 10 kOhm, 1 uF with 10 mOhm on VOUT) and load.inc, a load
-set in decades above 10 uA that gives way below 0.4 V. Each operating point that fails Newton
-iteration, gmin and source stepping falls back to a 2 ms transient, and a post script refuses
-any run whose operating point came from a shorter transient or does not regulate.
+200 MOhm, TRIM pins from VIN through 10 kOhm, 1 uF with 10 mOhm on VOUT), load.inc (a load set in
+decades above 10 uA that gives way below 0.4 V) and ramp.inc (a supply ramp with a corner every
+1 us, which bounds the time step). Each operating point that fails Newton iteration, gmin and
+source stepping falls back to a 2 ms transient, and a post script refuses any run whose operating
+point came from a shorter transient or does not regulate.
 
 ## Production trim
 
@@ -129,3 +187,10 @@ no lot can give is refused with a non-zero exit and no output file, old or new: 
 cut-short file (the last line must end in a newline), a reading more than 50 mV below 0 V or above
 VIN (a column in mV, for example), a point other than 1.8 V, 27 C and 1 mA, or an output path
 equal to the input. The file is read as UTF-8, with or without a byte-order mark.
+
+## Open items
+
+signoff/pending lists what is not built or not met, and .ci/run prints it. The Python model of
+errors and noise with its row model_match, the stretch row trim_yield and the model's planted
+fault are not built yet, nor is the datasheet. The adaptive tail is not yet bounded below the
+specification's 1.5 V floor (doc/failures.rst, "Adaptive tail in dropout").
