@@ -15,9 +15,7 @@ AGREEMENT = 0.01  # relative, against ngspice's onoise_total over the same sweep
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        measure.check_operating_points(folder / "run.log", folder / "run.sp")
-        vout = measure.read_printed(folder / "op_vout.txt", "vout_op")
-        measure.check_regulating(vout, VOUT_NOMINAL_V, FUNCTION_BAND_V)
+        measure.check_regulating_run(folder, "op_vout.txt", VOUT_NOMINAL_V, FUNCTION_BAND_V)
         table = measure.read_wrdata(folder / "noise_spectrum.txt")
         noise = measure.integrated_noise(table["frequency"], table["onoise_spectrum"], *BAND_HZ)
         total = measure.read_printed(folder / "noise_total.txt", "onoise_total")

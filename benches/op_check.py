@@ -18,10 +18,10 @@ def main():
 
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        measure.check_operating_points(folder / "run.log", folder / "run.sp")
         if args.vout:
-            vout = measure.read_printed(folder / args.vout, "vout_op")
-            measure.check_regulating(vout, VOUT_NOMINAL_V, FUNCTION_BAND_V)
+            measure.check_regulating_run(folder, args.vout, VOUT_NOMINAL_V, FUNCTION_BAND_V)
+        else:
+            measure.check_operating_points(folder / "run.log", folder / "run.sp")
     except (OSError, measure.MeasureError) as error:
         print(f"op_check: {error}", file=sys.stderr)
         return 1

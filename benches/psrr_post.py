@@ -14,9 +14,7 @@ FIGURES = (("psrr_100_db", 100.0), ("psrr_db", 1e3), ("psrr_100k_db", 100e3))
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        measure.check_operating_points(folder / "run.log", folder / "run.sp")
-        vout = measure.read_printed(folder / "op_vout.txt", "vout_op")
-        measure.check_regulating(vout, VOUT_NOMINAL_V, FUNCTION_BAND_V)
+        measure.check_regulating_run(folder, "op_vout.txt", VOUT_NOMINAL_V, FUNCTION_BAND_V)
         table = measure.read_wrdata(folder / "psrr_ac.txt")
         figures = [
             (name, measure.supply_rejection_db(table["frequency"], table["v(vout)"], table["v(vin)"], frequency))

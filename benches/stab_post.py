@@ -41,9 +41,7 @@ def main_loop_gain(folder):
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        measure.check_operating_points(folder / "run.log", folder / "run.sp")
-        vout = measure.read_printed(folder / "stab_op.txt", "vout_op")
-        measure.check_regulating(vout, VOUT_NOMINAL_V, FUNCTION_BAND_V)
+        measure.check_regulating_run(folder, "stab_op.txt", VOUT_NOMINAL_V, FUNCTION_BAND_V)
         freq, main_loop = main_loop_gain(folder)
         margin, crossover = measure.phase_margin(freq, main_loop)
         gain_margin, bound = gain_margin_figure(freq, main_loop)

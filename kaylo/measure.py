@@ -315,6 +315,12 @@ def check_regulating(vout, nominal, band):
         raise MeasureError(f"the operating point does not regulate: VOUT is {vout:.4f} V")
 
 
+def check_regulating_run(folder, vout_file, nominal, band):
+    """Refuse a run whose operating points are suspect or whose printed vout_op does not regulate."""
+    check_operating_points(folder / "run.log", folder / "run.sp")
+    check_regulating(read_printed(folder / vout_file, "vout_op"), nominal, band)
+
+
 # SIMULATOR LOG
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 LEAST_TRANSIENT_OP_S = 1e-3

@@ -497,3 +497,26 @@ def test_regulating_output_passes(vout):
 def test_output_off_nominal_is_refused(vout):
     with pytest.raises(measure.MeasureError, match="does not regulate"):
         measure.check_regulating(vout, 1.2, 0.036)
+
+
+# WHOLE RUN CHECK
+def regulating_run(tmp_path, vout):
+    (tmp_path / "run.log").write_text((CASES / "ngspice_source_stepping.log").read_text())
+    deck(tmp_path, "")
+    (tmp_path / "op.txt").write_text(f"vout_op = {vout}\n")
+    return tmp_path
+
+
+def test_regulating_run_passes(tmp_path):
+    measure.check_regulating_run(regulating_run(tmp_path, 1.21), "op.txt", 1.2, 0.036)
+
+
+@pytest.mark.parametrize("vout", [0.6, 2.4, -1.2])
+def test_run_that_does_not_regulate_is_refused(tmp_path, vout):
+    with pytest.raises(measure.MeasureError, match="does not regulate"):
+        measure.check_regulating_run(regulating_run(tmp_path, vout), "op.txt", 1.2, 0.036)
+
+
+def test_run_without_its_output_file_is_refused(tmp_path):
+    with pytest.raises(OSError):
+        measure.check_regulating_run(regulating_run(tmp_path, 1.2), "missing.txt", 1.2, 0.036)
