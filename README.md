@@ -78,6 +78,10 @@ tests/faults/sense_copy_on_vg.patch (the sense device drawn as a copy of Mb, dra
 Below 1.5 V the quiescent current still runs away (up to 162 uA near 1.25 V at 10 mA, tt),
 which is listed in signoff/pending. The model row waits for the Python model.
 
+The whole of .ci/run took 377 s on 8 cores and 2,733 CPU seconds (user and system), within the
+3,600 CPU seconds budgeted for the sign-off with its planted faults. `signoff run
+signoff/kaylo.toml` ends SIGNOFF OPEN, with model_match the one open row.
+
 ## Pins
 
 | Pin | Direction | Description |
