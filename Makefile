@@ -78,6 +78,13 @@ extract: layout
 $(EXTRACTED): $(CORE_SOURCES)
 	$(MAKE) extract
 
+# DATASHEET
+# RUN is the output folder of a full signoff run (the one that holds spec/values.csv).
+.PHONY: plots
+plots:
+	@[ -n "$(RUN)" ] || { echo "make plots RUN=folder: RUN is not set" >&2; exit 1; }
+	$(PYTHON) doc/plots/make_plots.py $(RUN)
+
 # WHAT CI RUNS
 test: check-netlist extract pytest signoff
 

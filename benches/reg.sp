@@ -14,7 +14,9 @@ XDUT vin vout 0 vref ibias trim0 trim1 trim2 trim3 trim4 kaylo
 * A failed operating point falls back to a 2 ms transient, long enough for the output to settle.
 optran 1 1 1 1u 2m 0
 set wr_singlescale
+set wr_vecnames
 dc VLOAD 0 3 1
+wrdata reg_vout.txt v(vout)
 let vout_light = v(vout)[0]
 let vout_mid = v(vout)[2]
 let vout_full = v(vout)[3]
