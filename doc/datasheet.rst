@@ -1,0 +1,283 @@
+KAYLO datasheet
+===============
+
+KAYLO is a trimmed 1.2 V low-dropout regulator hard macro on IHP SG13G2. It runs from a 1.5 to
+2.0 V battery rail and supplies 10 uA to 10 mA into a 1 uF off-chip capacitor. Its quiescent
+current at light load stays under 5 uA, because the error amplifier's tail follows the load
+through an adaptive bias loop instead of being sized for full load.
+
+Every figure in this note comes from simulation with ngspice on the PDK's sg13_hv models. The
+regulator benches run the drawn core as extracted (capacitance only), with the divider, its
+trim tree and the top-level wires as schematic. Model figures are marked as such. Nothing here
+has been measured on silicon.
+
+Description
+-----------
+
+The error amplifier is a current-reusing current-mode OTA (CRCM-OTA) with an NMOS input pair. A
+current-mirror buffer drives the PMOS pass device Mp (1000 units). A 1:1000 copy of the pass
+current feeds the adaptive bias loop, which raises the OTA's tail with the load and is low-pass
+filtered by RF and CF. A 32-tap rhigh divider with a transmission-gate tree sets the output. A
+feed-forward capacitor from VOUT to FB keeps the switch resistance from adding a pole at FB.
+
+.. code-block:: text
+
+     VIN ──┬──────────────┬─────────────────────┬──────────────────────┐
+           │              │               RG ┌──┴──┐ Mb (1 unit)      │ Mp (1000 units)
+     VREF ─┤INP           │  VG ──────────────┴─────┴──────────────────┴──► VOUT ─┬─ 1 uF, 10 mOhm (off chip)
+           │  kaylo_ota   ├─ OUT ═══ strap ═══ VG                                 │  10 uA to 10 mA
+     FB  ──┤INN (CRCM)    │        VG ─► kaylo_abl: M9b (1 unit) ─► M8b ─┬─ RF,CF ─► M10S (1.7 units)
+           │              │                                              └─────────► M10F (0.3 unit)
+           │              ├─ TAIL ═══ strap ═══ ADAPT ◄──────────────── M10S + M10F drains
+     IBIAS ┤100 nA in     │
+           └──────────────┘
+           └────────────────── kaylo_core (drawn) ──────────────────────────────┘
+     TRIM[4:0] ─► 5-level transmission-gate tree ─► FB ◄── 32 taps of the rhigh string ◄── VOUT
+                                                    FB ◄── CFF (MIM) ◄───────────────────── VOUT
+                  └───────────────────── kaylo_divider ──────────────────────┘
+
+KAYLO has no logic. The TRIM pins are static levels into a tree of transmission gates, and there
+is no clock, register or reset.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Pin
+     - Direction
+     - Description
+   * - VIN
+     - supply
+     - battery rail, 1.5 to 2.0 V
+   * - GND
+     - supply
+     - ground
+   * - VOUT
+     - output
+     - 1.200 V after trim, 10 uA to 10 mA, 1 uF off chip
+   * - VREF
+     - input
+     - 0.9 V reference into a MOS gate
+   * - IBIAS
+     - input
+     - 100 nA sunk into an NMOS diode, compliance up to VIN - 0.3 V
+   * - TRIM0 to TRIM4
+     - input
+     - trim code as static CMOS levels from VIN, TRIM0 is the LSB
+
+Operating conditions
+--------------------
+
+The characteristics below hold under these conditions. The benches drive the inputs through the
+source impedances given here, and nothing else was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - Condition
+     - Range
+     - Simulated as
+   * - Supply VIN
+     - 1.5 to 2.0 V
+     - 1.8 V (tt), 1.5 V (slow_cold), 2.0 V (fast_hot), and swept in the trim bench
+   * - Temperature
+     - -20 to 85 C
+     - 27 C (tt), -20 C (slow_cold), 85 C (fast_hot), and swept in the trim bench
+   * - Process
+     - tt, ss, ff
+     - ss with worst-case passives at slow_cold, ff with best-case passives at fast_hot
+   * - Load current
+     - 10 uA to 10 mA
+     - a current sink, or 120 kOhm and 120 Ohm in the start-up bench
+   * - Output capacitor
+     - 1 uF, 10 mOhm ESR
+     - this value only
+   * - VREF
+     - 0.9 V
+     - through 10 kOhm
+   * - IBIAS
+     - 100 nA
+     - a current source referred to VIN with 200 MOhm in parallel
+   * - TRIM pins
+     - 0 V or VIN
+     - from VIN through 10 kOhm
+
+Electrical characteristics
+--------------------------
+
+The table is generated from the spec/values.csv of one sign-off run by doc/plots/make_plots.py,
+which also draws the curves below from the same run (``make plots RUN=folder``). Limits are the
+specification's. The rows model_match and trim_yield come from the model bench, which has not
+yet been run, so their figures are left out.
+
+.. include:: characteristics.rst
+
+Mismatch runs use 40 fixed seeds a corner, so Min and Max are the
+extremes of those draws and not a statistical bound.
+
+Trim
+----
+
+The output is set once in production at 1.8 V, 27 C and a 1 mA load. One code step moves the
+output by 0.2 % (2.4 mV), and code 16 is nominal, so code 0 gives -3.2 % and code 31 gives
++3.0 %. The tester reads VOUT at code 16 and hands the readings of a lot to the trim procedure::
+
+    python3 -m kaylo.trim TESTER.csv -o CODES.csv
+
+The procedure scales each reading through the divider's ratio table to every code and picks the
+code nearest the target. The target is 1.200 V less the typical load-window offset (0.1 mV), so
+that the whole 10 uA to 10 mA window is centred on 1.200 V rather than the 1 mA point alone.
+
+The tester file is UTF-8 CSV, with or without a byte-order mark, and its last line must end in a
+newline.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Column
+     - Unit
+     - Content
+   * - die
+     - text
+     - die name, unique in the file
+   * - vin_v
+     - V
+     - supply at the reading, 1.8 V within 10 mV
+   * - temp_c
+     - C
+     - temperature at the reading, 27 C within 0.5 C
+   * - load_a
+     - A
+     - load at the reading, 1 mA within 1 %
+   * - code
+     - integer
+     - trim code applied during the reading, 0 to 31
+   * - vout_v
+     - V
+     - measured output
+
+The code file has one row a die:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Column
+     - Content
+   * - die
+     - die name from the tester file
+   * - code
+     - chosen code, empty for a rejected die
+   * - vout_predicted_v
+     - output predicted at the chosen code, in V
+   * - status
+     - trimmed or rejected
+   * - reason
+     - why a die was rejected, empty otherwise
+
+A die is rejected, and the rest of the lot is trimmed, when:
+
+- its best code leaves more than half of its own step (0.2 % of its reading) from the target,
+  which means it lies outside the trim span;
+- it reads within 50 mV of 0 V (output shorted) or of its VIN (pass device shorted).
+
+The whole file is refused with exit status 2, and no code file is left behind, old or new, when
+it holds something that no lot can give:
+
+- a wrong or missing header, a wrong number of fields, an empty or repeated die name;
+- a value that is not a finite number, or a code outside 0 to 31;
+- a point other than 1.8 V, 27 C and 1 mA within the tolerances above;
+- a reading more than 50 mV below 0 V or above VIN (for example a column in mV);
+- a file that is empty, cut short, not UTF-8 (UTF-16 or Latin-1), or that names the code file
+  as its own output.
+
+A refusal is meant to stop the line, because a wrong unit or test point would otherwise trim a
+whole lot to wrong codes.
+
+The trim bench runs this procedure on each of the 40 mismatch seeds at every corner and then
+sweeps the trimmed die over 1.5 and 2.0 V, -20, 27 and 85 C and the three loads.
+
+.. figure:: plots/trim.png
+
+   Output before and after trim. Left, the 1 mA output at the trim point at code 16 and at the
+   chosen code. Right, the worst trimmed error of each seed over the whole operating window.
+
+Layout
+------
+
+.. figure:: plots/kaylo_core_layout.png
+
+   kaylo_core as drawn, 189.9 x 181.1 um (layout/plot.py, from the GDS that layout/kaylo_core.py
+   writes).
+
+The core holds the OTA, the adaptive bias loop, the buffer and the pass device. Mp is an array
+of twenty rows with dummy fingers, and the 1:1000 copy and the buffer mirror sit at its centre.
+VIN and VOUT run on TopMetal2 bars, and a substrate tie ring closes the core. The divider and its
+trim tree are not drawn yet and are simulated as schematic.
+
+Typical curves
+--------------
+
+Each plot names the bench, corners, seeds and sign-off run that made it.
+
+.. figure:: plots/load.png
+
+   Output against load at code 16, three corners (reg bench).
+
+.. figure:: plots/line.png
+
+   Line regulation of the trimmed output at 10 uA and 10 mA, tt process at 27 C, 40 seeds
+   (trim bench).
+
+.. figure:: plots/loop_gain.png
+
+   Loop gain and phase with both loops closed at 10 uA, 1 mA and 10 mA, tt, 40 seeds (stab
+   bench).
+
+.. figure:: plots/psrr.png
+
+   Supply rejection against frequency at 10 uA (psrr bench).
+
+.. figure:: plots/step.png
+
+   Load step from 10 uA to 10 mA and back with 100 ns edges (step bench).
+
+.. figure:: plots/startup.png
+
+   Start-up from a 100 us supply ramp into 120 Ohm and 120 kOhm, with the input current
+   (startup bench).
+
+.. figure:: plots/noise.png
+
+   Output noise density at 1 mA, estimated from .noise (noise bench).
+
+.. figure:: plots/dropout.png
+
+   Output and input current less load against VIN from 1.5 V down to 1.1 V (dropout bench), with
+   the quiescent current at 1.8 V from the iq bench.
+
+Known limits
+------------
+
+- **Dropout.** Below the 1.5 V floor the output holds until VIN - VOUT reaches the dropout
+  voltage in the table, but the adaptive tail is not bounded there. At 10 uA the current drawn
+  beyond the load jumps from a few microamperes to about 100 uA once VIN falls below about
+  1.2 V. At 10 mA it rises from its regulated level to a peak near 1.25 V. The dropout plot and
+  the rows "largest input less load current" give the figures. A battery that sags below 1.5 V
+  therefore drains faster than the quiescent current row suggests.
+- **Inrush.** During the supply ramp the pass device charges the 1 uF output capacitor at its
+  full drive, and the peak input current in the table is several times the rated load. The
+  battery and its wiring must supply this peak for tens of microseconds, or the ramp must be
+  slower.
+- **Noise.** The noise figures and the noise plot are small-signal estimates from .noise,
+  because ngspice devices are silent in a transient.
+- **Output capacitor.** Only 1 uF with 10 mOhm ESR was simulated. Other values or ESRs move the
+  load-step response and the phase margin and are not covered.
+- **Divider.** The divider and trim tree have no layout yet, so their parasitics are estimates.
+- **Model figures.** model_match and trim_yield are not yet run. The trim bench gives the
+  transistor-level result over 40 seeds a corner in the meantime.
