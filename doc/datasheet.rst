@@ -17,7 +17,9 @@ Description
 The error amplifier is a current-reusing current-mode OTA (CRCM-OTA) with an NMOS input pair. A
 current-mirror buffer drives the PMOS pass device Mp (1000 units). A 1:1000 copy of the pass
 current feeds the adaptive bias loop, which raises the OTA's tail with the load and is low-pass
-filtered by RF and CF. A 32-tap rhigh divider with a transmission-gate tree sets the output. A
+filtered by RF and CF. The current drawn beyond the load therefore grows with the load, from a
+few microamperes at 10 uA to tens of microamperes at 10 mA (rows "input less load current"
+below). A 32-tap rhigh divider with a transmission-gate tree sets the output. A
 feed-forward capacitor from VOUT to FB keeps the switch resistance from adding a pole at FB.
 
 .. code-block:: text

@@ -124,3 +124,13 @@ def test_the_command_fails_without_writing_a_table(tmp_path):
     code = make_plots.main([str(tmp_path / "nothing"), "--table", str(table), "--plots", str(tmp_path)])
     assert code == 1
     assert list(tmp_path.iterdir()) == []
+
+
+def test_a_garbled_figure_is_not_looked_for_elsewhere(tmp_path):
+    run = make_plots.Run(run_folder(tmp_path))
+    folder = tmp_path / "spec" / "reg" / "tt"
+    shutil.copy(CASES / "plots_post_garbled.log", folder / "post.log")
+    shutil.copy(CASES / "plots_post.log", folder / "run.log")
+    with pytest.raises(make_plots.DataError, match="not a number"):
+        run.printed("reg", "tt", "psrr_db")
+    assert run.printed("reg", "tt", "psrr_100k_db") == 56.19

@@ -1,11 +1,12 @@
 import argparse
 import csv
 import datetime
+import hashlib
 import importlib.util
+import json
 import math
 import pathlib
 import re
-import statistics
 import sys
 import tomllib
 
@@ -69,6 +70,10 @@ class DataError(RuntimeError):
     """A file that a plot or a table needs is missing or cannot be read."""
 
 
+class MissingFigure(DataError):
+    """A log holds no line for the figure asked for."""
+
+
 def load_module(name, path):
     spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
@@ -92,6 +97,22 @@ class Run:
         self.date = datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
         self.values = read_values(self.values_path)
         self._netlists = {}
+
+    def changed_inputs(self):
+        """Files that the run hashed in its report and that differ in this checkout now."""
+        report = self.folder / "report.json"
+        if not report.is_file():
+            return []
+        try:
+            inputs = json.loads(report.read_text()).get("inputs", {})
+        except (OSError, json.JSONDecodeError) as error:
+            raise DataError(f"{report}: {error}") from None
+        changed = []
+        for name, digest in sorted(inputs.items()):
+            path = ROOT / name
+            if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+                changed.append(name)
+        return changed
 
     @property
     def name(self):
@@ -126,9 +147,9 @@ class Run:
         for log in logs:
             try:
                 return read_printed(log, name)
-            except DataError:
-                if log == logs[-1]:
-                    raise DataError(f"{self.spec / bench / run}: no figure {name} in {', '.join(log.name for log in logs)}") from None
+            except MissingFigure:
+                continue
+        raise DataError(f"{self.spec / bench / run}: no figure {name} in {', '.join(log.name for log in logs)}")
 
     def netlist(self, bench, run):
         """What a run simulated, from the head of its cells.spice."""
@@ -300,7 +321,7 @@ def read_printed(path, name):
             if match:
                 found = match.group(1)
     if found is None:
-        raise DataError(f"{path}: no figure {name}")
+        raise MissingFigure(f"{path}: no figure {name}")
     try:
         value = float(found)
     except ValueError:
@@ -378,7 +399,7 @@ def characteristics(run, spec_rows):
 
     lines += [
         "",
-        "Figures that the benches print beside the rows, over the three corners without mismatch:",
+        "Further figures from the same runs, over the three corners without mismatch:",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -397,6 +418,21 @@ def characteristics(run, spec_rows):
             found[corner] = run.printed(bench, corner, name)
         lines += table_row([f"{about} ({bench}.{name})", number(min(found.values())), number(found["tt"]),
                             number(max(found.values())), unit, f"{bench}, {', '.join(CORNERS)}"])
+
+    # Ground current at full load is printed by no bench, so it is read off the dropout sweep's top.
+    dropout_post = load_module("dropout_post", ROOT / "benches" / "dropout_post.py")
+    for load, label in (("full", "10 mA"), ("light", "10 uA")):
+        found = {}
+        for corner in CORNERS:
+            path = run.file("dropout", corner, f"dropout_{load}.txt")
+            try:
+                vin, _, iq = dropout_post.read_sweep(path)
+                found[corner] = 1e6 * dropout_post.quiescent_at(vin, iq, 1.5)
+            except (KeyError, measure.MeasureError) as error:
+                raise DataError(f"{path}: {error}") from None
+        lines += table_row([f"Input less load current at VIN = 1.5 V, {label}", number(min(found.values())),
+                            number(found["tt"]), number(max(found.values())), "uA",
+                            f"dropout, {', '.join(CORNERS)}, sweep at 1.5 V"])
     lines.append("")
     if missing:
         lines += [f"Not in this run: {', '.join(missing)}.", ""]
@@ -694,6 +730,8 @@ def main(argv=None):
 
     try:
         run = Run(args.run)
+        for name in run.changed_inputs():
+            print(f"make_plots: note: {name} has changed since the run", file=sys.stderr)
         text = characteristics(run, read_rows(args.config))
     except (DataError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"make_plots: {error}", file=sys.stderr)
