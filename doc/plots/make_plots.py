@@ -663,7 +663,7 @@ def plot_dropout(run, plt, path):
 
 
 def plot_trim(run, plt, path):
-    figure, (point_axis, window_axis) = plt.subplots(1, 2, figsize=(7, 3.6))
+    figure, (point_axis, window_axis) = plt.subplots(1, 2, figsize=(7.6, 3.6))
     names = []
     windows = {value["where"]: value["value"] for value in run.values if value["row"] == "vout_trimmed"}
     for offset, corner in enumerate(CORNERS):
@@ -695,7 +695,7 @@ def plot_trim(run, plt, path):
     point_axis.set_title("at the trim point (1.8 V, 27 C, 1 mA)", fontsize=8)
     window_axis.set_title("worst over 1.5 to 2.0 V, -20 to 85 C, 10 uA to 10 mA", fontsize=8)
     point_axis.set_ylabel("VOUT - 1.200 V (mV)")
-    window_axis.set_ylabel("trimmed |VOUT - 1.200 V| (mV)")
+    window_axis.set_ylabel("|VOUT - 1.200 V| (mV)")
     for axis in (point_axis, window_axis):
         axis.set_xlabel("seed")
     point_axis.legend(fontsize=5.5, ncol=2, loc="lower center")
