@@ -87,3 +87,13 @@ pytest:
 # SIGNOFF OPEN and PASS exit 0, FAIL and ERROR do not
 signoff:
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# MODEL RECORDS
+# Outside CI. Each reads the blocks file that the model bench leaves in its run folder and fails
+# without it.
+MODEL_BLOCKS ?= build/signoff/kaylo.sim.model/spec/model/$(CORNER)/model_blocks.json
+RECORDS ?= build/records
+
+.PHONY: model-grid model-yield model-noise
+model-grid model-yield model-noise:
+	$(PYTHON) -m kaylo.records $(@:model-%=%) $(MODEL_BLOCKS) --out $(RECORDS)

@@ -1,0 +1,78 @@
+Model records
+=============
+
+Three records use the error and noise model over more points than CI can afford. Each one reads
+the block results that the model bench leaves in its run folder at one corner, so the model bench
+must have run there first::
+
+    signoff sim signoff/kaylo.toml model --corner tt
+
+This writes build/signoff/kaylo.sim.model/spec/model/tt/model_blocks.json, which is the file that
+the make targets below read by default. ``CORNER=slow_cold`` picks another corner's file and
+``MODEL_BLOCKS=path`` names any file. A target fails when its file is missing or cannot be read as
+block results. One script, kaylo/records.py, makes all three, and each record is named after the
+corner held in the file and written to build/records/.
+
+Records
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Command
+     - Output
+     - What it holds
+   * - Output grid
+     - ``make model-grid CORNER=tt``
+     - build/records/grid_tt.csv
+     - the untrimmed model output at every code (0 to 31), VIN from 1.5 to 2.0 V in 50 mV steps,
+       -20, 27 and 85 C, and 10 uA, 1 mA and 10 mA (3,168 points)
+   * - Trim yield
+     - ``make model-yield CORNER=tt``
+     - build/records/yield_tt/
+     - 10,000 model dies drawn with seed 1, trimmed by kaylo/trim.py and judged within 10 mV of
+       1.200 V
+   * - Noise spectrum
+     - ``make model-noise CORNER=tt``
+     - build/records/noise_tt.csv
+     - the model's output noise density at 1 mA and the corner's own temperature, with its
+       integral from 10 Hz to 100 kHz
+
+The grid command prints the lowest and highest output of each code over the grid, so the span of
+each code shows how far the supply, temperature and load move an untrimmed die. It also prints
+the worst point at code 16, where an untrimmed die sits.
+
+The yield follows the same steps as the trim_yield row of the model bench, with ten times the dies.
+Each die gets an input offset shift drawn from N(0, vos_sigma_v) and a divider ratio scale
+of 1 + N(0, ratio_sigma), the spreads of the block mismatch runs. Its reading at 1.8 V, 27 C, 1 mA
+and code 16 goes into a tester file, and the production procedure (``python3 -m kaylo.trim``)
+picks the codes from that file as it would on the tester. Every trimmed die is then judged at 1.5,
+1.8 and 2.0 V, the three temperatures and the three loads. A die that the procedure rejects counts
+as a fail, and a tester file that it refuses stops the record. The folder keeps the tester file,
+the code table, the procedure's log and a table of every die with its draw, code and worst point.
+The same run with fewer dies is::
+
+    python3 -m kaylo.trim_yield MODEL_BLOCKS.json --dies 1000 --seed 1 --out FOLDER
+
+Results
+-------
+
+Not made yet. No model bench had written a model_blocks.json when these targets were added, so
+no record exists, and none of the figures of the model has been recorded here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Corner
+     - Result
+   * - Output grid, worst at code 16
+     - tt, slow_cold, fast_hot
+     - not made yet
+   * - Trim yield, 10,000 dies, seed 1
+     - tt, slow_cold, fast_hot
+     - not made yet
+   * - Noise, 10 Hz to 100 kHz
+     - tt, slow_cold, fast_hot
+     - not made yet
