@@ -58,8 +58,8 @@ The same run with fewer dies is::
 Results
 -------
 
-Not made yet. No model bench had written a model_blocks.json when these targets were added, so
-no record exists, and none of the figures of the model has been recorded here.
+Not made yet. The model bench was not yet part of the project when these targets were added, so
+no record has been made from it.
 
 .. list-table::
    :header-rows: 1
