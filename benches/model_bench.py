@@ -11,10 +11,12 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kaylo import divider, measure, model  # noqa: E402
+from kaylo import divider, measure, model, trim_yield  # noqa: E402
 
 MISMATCH_RUNS = 30
 MISMATCH_TEMP_C = 27.0
+YIELD_DIES = 1000
+YIELD_SEED = 1
 TRIM_LOAD_A = 1e-3
 TRANSIENT_OP = "optran 1 1 1 1u 2m 0"  # a failed operating point settles for 2 ms, not ngspice's 10 us
 SERVO_GAIN = 1e4  # VG per volt of VOUT error in the buffer run, so VOUT sits within 50 uV
@@ -751,7 +753,8 @@ def main(argv=None):
         blocks = model.read_blocks(folder / "model_blocks.json")
         regulator, noise_tran = run_regulator(folder, header, netlist, code)
         noise_model = model.noise_uvrms(blocks)
-    except (SimulationError, model.ModelError) as error:
+        lot = trim_yield.run(blocks, folder / "yield", YIELD_DIES, YIELD_SEED)
+    except (SimulationError, model.ModelError, trim_yield.YieldError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 
@@ -777,6 +780,11 @@ def main(argv=None):
     print(f"noise_model_uvrms = {noise_model:.4g}")
     print(f"noise_tran_uvrms = {1e6 * noise_tran:.4g}")
     print(f"match_mv = {1e3 * max(errors):.4g}")
+
+    # TRIM YIELD
+    print(f"trim yield of {YIELD_DIES} model dies, seed {YIELD_SEED}, trimmed by kaylo/trim.py and judged over "
+          "1.5, 1.8 and 2.0 V, -20, 27 and 85 C and the three loads")
+    print("\n".join(trim_yield.describe(lot)))
     return 0
 
 
