@@ -26,8 +26,4 @@ XM10S TAIL FILTER GND GND sg13_hv_nmos w=68u l=1u ng=17   ; 17 fingers against t
 XM10F TAIL SENSE GND GND sg13_hv_nmos w=12u l=1u ng=3     ; three fingers
 
 .nodeset v(SENSE)=0.41 v(FILTER)=0.41                     ; operating-point hint, see kaylo_ota
-* CASC and DRAIN near their values at 10 mA and tt. Without them the stab bench on the extracted
-* core reached its operating point at 1 and 10 mA only by source stepping. The noise bench at
-* 1 mA still steps the source with them, to the same figure.
-.nodeset v(CASC)=0.42 v(DRAIN)=1.3
 .ends kaylo_abl
