@@ -199,7 +199,9 @@ now covers it. Every figure is a schematic figure.
        and an output path equal to the input is refused. Cases stand on both sides of every
        bound, and each of the seven rule changes was applied to a scratch copy and failed a
        test.
-     - tests/test_trim.py with the trim cases in tests/cases; trim bench (40 seeds a corner)
+     - tests/test_trim.py with the trim cases in tests/cases; trim bench (40 seeds a corner).
+       The model's yield goes through the same procedure by a tester file, so a refused file
+       fails the run and a rejected die counts as a fail (tests/test_trim_yield.py).
    * - C7
      - phase_margin accepted a sweep that ended above unity, the undershoot window was not
        pinned, gain_margin took the first -180 deg crossing, two worst-picks were untested, and
@@ -237,8 +239,7 @@ Review of the layout and model plan
 -----------------------------------
 
 The plan for the drawn core, its extraction and the model was read against the requirement and
-the kit's PCells by a reviewer who had no part in it. The rows below cover that review. The
-model's row L4 waits for the model.
+the kit's PCells by a reviewer who had no part in it. The rows below cover that review.
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +257,7 @@ model's row L4 waits for the model.
      - serious
      - layout/extracted.py merges parallel fingers of one device (same gate, bulk, model,
        length and pair of drain and source nets) into one instance with widths, fingers and
-       junction areas summed by net, and keeps every capacitor. The core becomes 28 instances.
+       junction areas summed by net, and keeps every capacitor. The core becomes 31 instances.
        Both configurations simulate this netlist, which signoff holds to the schematic and to
        Magic's capacitance. The core configuration's row runs without mismatch samples.
      - tests/test_extracted.py (a known reduction, areas on swapped fingers, garbled
@@ -266,7 +267,7 @@ model's row L4 waits for the model.
        OTA, the adaptive loop or the buffer for LVS.
      - serious
      - The core's cell entry names all four schematic files.
-     - LVS of signoff/kaylo_core.toml (25 devices and 10 ports match)
+     - LVS of signoff/kaylo_core.toml (28 devices and 10 ports match)
    * - L3
      - The extraction drops the cells' .nodeset hints, without which an operating point of the
        regulator took about 700 gmin iterations.
@@ -280,9 +281,11 @@ model's row L4 waits for the model.
      - A first model would take the input error from I(Mb) alone, leave out the adaptive tail
        and could count the load effect twice.
      - serious
-     - Input error from I(Mb) + I(RG) and It = If + I(ADAPT) at each load, load effect in the
-       input error alone.
-     - model bench and row model_match, not built yet (signoff/pending)
+     - Input error from I(Mb) + I(RG) and It = If + I(ADAPT), both read from block runs held at
+       the loop's own VG and TAIL at each load. The load effect lives in the input error alone,
+       and the line term is a chord about the block runs' supply, zero there.
+     - model bench and row model_match (0.003 mV at tt, 0.027 mV at slow_cold, 0.002 mV at
+       fast_hot); tests/test_model.py
    * - L5
      - A bound of 0.4 on T_ABL allows a gain margin of 8 dB, and 10.7 dB at nominal left too
        little against 40 seeds.

@@ -206,3 +206,56 @@ Taking the inner substrate taps out of the tail rows (worst distance 16.7 um) or
 (15.5 um) was tried as the planted layout fault, but the taps of the neighbouring rows still held
 every N+ area within 20 um, so the own LU.b measurement rightly found nothing. The planted fault
 is instead XM9B copied from XMB with its drain left on VG, which LVS catches.
+
+Model bench operating points
+----------------------------
+
+The buffer with the adaptive loop, servoed to hold VOUT, found no fresh operating point at 10 mA
+and -20 C, and none at 1.55 V, 10 uA and -20 C, by any of gmin stepping, source stepping or the
+2 ms transient. The block run now walks one swept source from 10 uA up to 10 mA, back to 1 mA and
+then to the line supply, as load.inc does for the regulator.
+
+Values lost in an included control block
+----------------------------------------
+
+ngspice read ``$&var`` in a control block pulled in by .include as a comment, so every alter of
+the model bench got no value. The bench writes its control blocks inline in each deck.
+
+A parse error with exit status 0
+--------------------------------
+
+A vector named ``gt`` is a comparison keyword, so the model bench's noise run failed while
+ngspice still exited 0. The vector was renamed, and the bench now fails on any error line in a
+log.
+
+Model bench too slow
+--------------------
+
+The first model bench took 81 s a corner, because two copies of the divider were solved at every
+point of every OTA sweep. The divider has its own run now, and its string current is added to the
+buffer's load, which brought the bench to about 30 s.
+
+Model noise 11 to 16 % low
+--------------------------
+
+The first noise model gave 32.0 uVrms against 35.9 uVrms from the regulator's .noise at tt. The
+gap lay between 16 and 100 kHz, where the adaptive loop's positive feedback near the crossover
+had been left out. The loop gain is now Gm Ai / (Y (1 - Gt H)), with the tail gain Gt and the
+loop's return H from the block AC runs, which gives 34.98 against 35.73 uVrms.
+
+A planted divider fault that depends on the untrimmed output
+------------------------------------------------------------
+
+With the taps numbered from the bottom of the string, the trim steps the code the wrong way and a
+die leaves about twice as far from its target as it came, measured from a code 16 reading that is
+2.4 mV low. The model gives 10 to 21 % yield at the three corners, because the untrimmed output
+reads 3 to 4 mV low at 1 mA. A die reading about 2.4 mV high would barely move, so a later design
+whose untrimmed output sits 2 to 4 mV high would hide this fault from trim_yield.
+
+Datasheet plots
+---------------
+
+Eighty antialiased trim curves (40 seeds at two loads) made a 101 kB PNG, so the line plot draws
+the median with a band from the least to the greatest. The first point of 34 of the 360 trimmed
+sweeps, the trim point itself, lies 0.14 to 0.31 mV off the smooth curve, likely from an
+operating point converged only to reltol 1e-4, so the line plot leaves the 1 mA stretch out.
