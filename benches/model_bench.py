@@ -85,7 +85,6 @@ CELLS = """.include {header}
 # solved at every point of the OTA sweeps. BBADAPT holds ADAPT at the TAIL of each temperature (VBTEMP counts them) and load.
 # One swept source walks the load up in decades, back to 1 mA and then VIN to the line supply,
 # because a fresh operating point at 10 mA, or at 1.55 V and -20 C, did not converge.
-# XBNBIAS stands in for XMB of the OTA, whose gate the replica sink of the adaptive loop shares.
 BUFFER = """* BUFFER WITH THE ADAPTIVE LOOP
 VBPATH bpath 0 0
 VBTEMP btemp 0 0
@@ -97,10 +96,7 @@ EBSERVO bvg bvset bvout bvref {servo_gain}
 BBLOAD bvout 0 I = 10u * pwr(10, v(bdecade)) + {divider_current}
 BBADAPT badapt 0 V = {tails}
 XBUF bvg bvout bvin 0 kaylo_buffer
-XABL bvg badapt bvout bnbias bvin 0 kaylo_abl
-IBNBIAS bvin bnbias 100n
-RBNBIAS bvin bnbias 200meg
-XBNBIAS bnbias bnbias 0 0 sg13_hv_nmos w=8u l=4u ng=2
+XABL bvg badapt bvin 0 kaylo_abl
 .nodeset v(bvout)={vset} v(bvg)=1.3
 """
 
@@ -295,10 +291,7 @@ CAOUT avout aesr 1u
 RAESR aesr 0 10m
 VAADAPT aadapt 0 {tail:.6f}
 XBUFA avg avout avin 0 kaylo_buffer
-XABLA avg aadapt avout anbias avin 0 kaylo_abl
-IANBIAS avin anbias 100n
-RANBIAS avin anbias 200meg
-XANBIAS anbias anbias 0 0 sg13_hv_nmos w=8u l=4u ng=2
+XABLA avg aadapt avin 0 kaylo_abl
 
 * DIVIDER AT THE CODE
 VDIN dvin 0 {{vdd}}
