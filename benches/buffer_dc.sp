@@ -3,14 +3,9 @@ KAYLO buffer and adaptive bias, operating points and VG impedance
 * SUPPLIES AND CELLS
 VIN vin 0 {vdd}
 XBUF vg vout vin 0 kaylo_buffer
-XABL vg tail vout nbias vin 0 kaylo_abl
-VTAIL tail 0 0.35
-
-* BIAS OF THE REPLICA SINK
-* The diode is a copy of XMB in kaylo_ota, fed as the fixture feeds IBIAS.
-IBIAS vin nbias 100n
-XMBIAS nbias nbias 0 0 sg13_hv_nmos w=8u l=4u ng=2
+XABL vg tail vin 0 kaylo_abl
 VOUT vout 0 1.2
+VTAIL tail 0 0.35
 
 * VG DRIVE
 * The inductor holds VG at the drive voltage for the DC sweep and opens above a few hertz,

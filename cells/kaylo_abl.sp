@@ -1,17 +1,8 @@
-.subckt kaylo_abl VG TAIL VOUT IBIAS VIN GND
-* The copy is 1.03, 1.00 and 0.99 of XMP's current over 1000 at 10 uA, 1 mA and 10 mA (tt,
-* buffer_dc bench). A model of the adaptive tail must still take I(ADAPT) as simulated.
-XM9B DRAIN VG VIN VIN sg13_hv_pmos w=2.1u l=0.4u ng=1     ; one unit of XMP in kaylo_buffer
-
-* SENSE DRAIN HELD NEAR VOUT
-* XM9B's drain follows VOUT, as XMP's does, so the copy stays bounded when XMP drops into
-* triode below 1.5 V. With the drain on the XM8B diode it kept its saturated current there and
-* raised the tail to 160 uA. XMC carries XM9B's current at the gate voltage of the XMD replica.
-XMC SENSE CASC DRAIN VIN sg13_hv_pmos w=21u l=0.4u ng=10  ; ten units, so the drain sits near VOUT up to 10 uA
-XMD CASC CASC VOUT VIN sg13_hv_pmos w=2.1u l=0.4u ng=1    ; one unit at 100 nA
-XMN CASC IBIAS GND GND sg13_hv_nmos w=8u l=4u ng=2        ; copy of XMB in kaylo_ota
-
-* SENSE MIRROR
+.subckt kaylo_abl VG TAIL VIN GND
+* The copy is not exactly 1:1000. XM9B runs at 1.15 to 1.41 V of Vsd against 0.60 V in XMP, so
+* it carries 1.16, 1.07 and 1.04 of XMP's current over 1000 at 10 uA, 1 mA and 10 mA (tt,
+* buffer_dc bench). A model of the adaptive tail must take I(ADAPT) as simulated.
+XM9B SENSE VG VIN VIN sg13_hv_pmos w=2.1u l=0.4u ng=1     ; one unit of XMP in kaylo_buffer
 XM8B SENSE SENSE GND GND sg13_hv_nmos w=40u l=1u ng=10    ; 4u/1u fingers shared with XM10S and XM10F, so XM10's vdss is 107 mV at 10 mA at ss and -20 C, 87 mV below TAIL
 
 * SLOW AND FAST PATHS, A = 2 IN ALL

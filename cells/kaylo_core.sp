@@ -2,6 +2,6 @@
 * OUT and VG, and TAIL and ADAPT, are joined in the top cell. They stay apart here so that the
 * stability bench can open both loops outside the drawn core.
 XOTA INP INN OUT TAIL IBIAS VIN GND kaylo_ota
-XABL VG ADAPT VOUT IBIAS VIN GND kaylo_abl
+XABL VG ADAPT VIN GND kaylo_abl
 XBUF VG VOUT VIN GND kaylo_buffer
 .ends kaylo_core

@@ -217,22 +217,17 @@ now covers it. Every figure is a schematic figure.
    * - C8
      - Below 1.5 V the quiescent current ran away: 104 uA at 10 uA load and 162 uA at 10 mA (tt).
      - moderate, outside the range
-     - Dropout bench from 1.5 V down to 1.1 V with stretch rows dropout and dropout_iq. A
-       resistor in XM9B's drain collapsed the adaptive tail at slow_cold and was removed (see
-       the failures). XM9B's drain is now held near VOUT by the cascode XMC, biased from the
-       replica diode XMD and XMN, all drawn in the core. The peak beyond the load fell to 21 to
-       24 uA at 10 uA and 71 to 74 uA at 10 mA (schematic), and to 22.6 and 72.1 uA at tt on
-       the extracted core. The dropout is 116.3 mV at tt and 114.2 mV at slow_cold (extracted).
-     - dropout bench at tt and slow_cold; buffer_dc bench for the copy ratio; LVS of the drawn
-       core (28 devices)
+     - Dropout bench from 1.5 V down to 1.1 V with stretch rows dropout (87 mV at tt) and
+       dropout_iq (3.6 uA at 1.3 V and 10 uA). The tail is not bounded yet: a resistor in
+       XM9B's drain collapsed the adaptive tail at slow_cold (see the failures).
+     - dropout bench
    * - C9
      - The crossed mirrors were named against the reference paper, and the 1:1000 copy error
        was recorded nowhere.
      - minor
      - XM4a/XM4b and XM5a/XM5b swapped to the names of Section III of the CRCM-OTA paper, with
-       the shunt diodes M4c and M5c on the drains of M1a and M2a. The copy error is noted at
-       XM9B (1.16, 1.07 and 1.04 at 10 uA, 1 mA and 10 mA, tt, before C8's cascode; 1.03, 1.00
-       and 0.99 with it).
+       the shunt diodes M4c and M5c on the drains of M1a and M2a. The copy error, now 1.16,
+       1.07 and 1.04 at 10 uA, 1 mA and 10 mA (tt), is noted at XM9B.
      - ota_dc bench unchanged by the renaming
 
 Review of the layout and model plan

@@ -2,8 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met in simulation or in the layout checks, with its cause and the fix.
-Simulated figures come from schematic runs of the named bench unless the entry says the core
-was extracted, and none comes from the model. The layout entries come from the kit's DRC deck and LVS run by signoff.
+Every simulated figure here comes from schematic runs of the named bench; none is extracted or
+from the model. The layout entries come from the kit's DRC deck and LVS run by signoff.
 
 Pass device too small at slow_cold
 ----------------------------------
@@ -151,7 +151,7 @@ the circuit changed under it. The trim bench at tt takes 9.6 s of CPU, the same 
 Adaptive tail in dropout
 ------------------------
 
-Below 1.5 V the quiescent current ran away because XM9B copied XMP at a much larger Vsd once
+Below 1.5 V the quiescent current runs away because XM9B copies XMP at a much larger Vsd once
 XMP is in triode: up to 104 uA at 10 uA load (near VIN = 1.15 V) and 162 uA at 10 mA (near
 1.25 V) at tt (dropout bench).
 
@@ -159,21 +159,8 @@ XMP is in triode: up to 104 uA at 10 uA load (near VIN = 1.15 V) and 162 uA at 1
   93 uA, but at slow_cold, 1.5 V and 10 mA XM9B left saturation, T_ABL fell from 0.19 to 0.02
   and the crossover from 283 to 213 kHz. The adaptive tail collapsed inside the specified range,
   so the resistor was removed.
-- Attempt 2: XM9B's drain is held near VOUT by a PMOS cascode XMC (ten pass units), whose gate
-  CASC comes from a one-unit replica diode XMD with its source on VOUT, biased at 100 nA by XMN, a
-  copy of the OTA's XMB. kaylo_abl gained the ports VOUT and IBIAS. The copy now follows XMP into
-  triode. On the schematic the peak current beyond the load below 1.5 V fell from 86 to 114 uA to
-  21 to 24 uA at 10 uA, and from 139 to 181 uA to 71 to 74 uA at 10 mA. The copy ratio went from
-  1.16, 1.07 and 1.04 to 1.03, 1.00 and 0.99 at 10 uA, 1 mA and 10 mA (buffer_dc bench, tt). The
-  worst gain margin over 40 seeds at slow_cold and fast_hot is 12.31 dB (fast_hot, 10 mA), and
-  the dropout rose from 87 to 92 mV to 114 to 125 mV, inside the 300 mV stretch limit.
-- On the extracted core, with XMC, XMD and XMN drawn, the dropout bench gives peaks of 22.6 and
-  72.1 uA with a 116.3 mV dropout at tt, and 21.3 and 74.2 uA with 114.2 mV at slow_cold.
-- Operating-point hints on the new nets CASC and DRAIN were tried and dropped. Without them the
-  stab bench on the extracted core reaches its operating point at tt, 1 and 10 mA by source
-  stepping, with the same figures. With CASC at 0.42 V and DRAIN at 1.3 V the tt runs
-  converged directly, but slow_cold at 10 mA fell back to the transient operating point, and
-  other values only moved the stepping between runs. No value cleared all nine runs.
+- Open: a copy that holds XM9B's drain at VOUT would track XMP into dropout. It needs VOUT and a
+  bias inside kaylo_abl, which is a change of the core's ports, and is left for a later step.
 
 Drawn core against the kit's rules
 ----------------------------------

@@ -8,17 +8,16 @@ from draw import Canvas, Unit, nmos, pmos, row_width, snap  # noqa: E402
 OUTPUT = "build/layout/kaylo_core.gds"
 
 # DEVICE SIZES (cells/kaylo_ota.sp, kaylo_abl.sp, kaylo_buffer.sp)
-PASS_W, PASS_L = 2.1, 0.4           # one unit of XMP, XMB, XM9B, XMC and XMD
+PASS_W, PASS_L = 2.1, 0.4           # one unit of XMP, XMB and XM9B
 PASS_ROWS = 20
 PASS_SEGMENT = 25                   # fingers between two well taps
 PAIR_W, PAIR_L = 4.0, 0.5           # finger of XM1A..XM2B
 MIRROR_W, MIRROR_L = 4.0, 2.0       # finger of XM4A..XM6B, two to a unit
 SINK_W, SINK_L = 6.0, 3.0           # finger of XM7A and XM7B
-BIAS_W, BIAS_L = 4.0, 4.0           # finger of XMB (OTA), XMT and XMN
+BIAS_W, BIAS_L = 4.0, 4.0           # finger of XMB (OTA) and XMT
 ABL_W, ABL_L = 4.0, 1.0             # finger of XM8B, XM10S and XM10F
-BIAS_FINGERS = {"T": 10, "B": 1, "N": 1}    # XMT, the OTA's XMB and XMN in each of two rows
+BIAS_FINGERS = {"T": 10, "B": 1}    # XMT and the OTA's XMB in each of two rows
 ABL_FINGERS = {"M": 10, "S": 17, "F": 3}   # XM8B, XM10S, XM10F
-CASCODE_FINGERS = 10                # XMC, in two halves about XMD
 TAP_SPAN = 16.0                     # um between substrate taps in the bias and ABL rows
 RF = dict(w="0.5u", l="102.15u", b=19)
 RG = dict(w="0.5u", l="61.2u", b=9)
@@ -26,9 +25,9 @@ RF_STRIPS, RG_STRIPS = 20, 10
 CF_SIZE = 40.0
 
 # NETS
-# Metal3 spines from left to right. VG, DRAIN and VOUT come first because only they run out of the
-# pass array, and GND and FILTER sit last so that CF can reach both.
-SPINE_NETS = ["VG", "DRAIN", "VOUT", "SENSE", "CASC", "VIN", "INP", "INN", "OUT", "TAIL", "ADAPT", "IBIAS",
+# Metal3 spines from left to right. VG and SENSE come first because only they run out of the pass
+# array, and GND and FILTER sit last so that CF can reach both.
+SPINE_NETS = ["VG", "SENSE", "VIN", "INP", "INN", "OUT", "TAIL", "ADAPT", "IBIAS",
               "VA1", "VA2", "D4", "D5", "G7", "FILTER", "GND"]
 SPINE_PITCH = 1.0
 POWER = 1.2                         # VIN and VOUT tracks of the pass rows
@@ -87,7 +86,7 @@ def pass_row(kind):
         # Mb and M9b sit in the middle of the array, in the same orientation as Mp.
         middle = [ntap(PASS_W), pdummy(PASS_W, PASS_L, 1),
                   pmos("VIN", "VG", "VG", PASS_W, PASS_L, 1), pdummy(PASS_W, PASS_L, 1),
-                  pmos("VIN", "DRAIN", "VG", PASS_W, PASS_L, 1), pdummy(PASS_W, PASS_L, 1), ntap(PASS_W)]
+                  pmos("VIN", "SENSE", "VG", PASS_W, PASS_L, 1), pdummy(PASS_W, PASS_L, 1), ntap(PASS_W)]
     return [ntap(PASS_W), edge, segment] + middle + [segment, edge, ntap(PASS_W)]
 
 
@@ -101,12 +100,9 @@ def draw_pass_array(canvas, x0, y0):
     for kind in PASS_KINDS:
         gate = [] if kind == "dummy" else ["VG"]
         tracks = [("VIN", POWER), ("VOUT", POWER)]
-        local = ("VIN", "VOUT")
         if kind == "centre":
-            # XMD's source takes VOUT from this row's track
-            tracks += [("VG", 0.36), ("DRAIN", 0.36)]
-            local = ("VIN",)
-        row_right, active, top, _ = canvas.row(x0, y, pass_row(kind), gate, tracks, local=local)
+            tracks += [("VG", 0.36), ("SENSE", 0.36)]
+        row_right, active, top, _ = canvas.row(x0, y, pass_row(kind), gate, tracks, local=("VIN", "VOUT"))
         right = max(right, row_right)
         first = active + PASS_W + 0.5
         power_tracks.append((first + POWER / 2, first + POWER + 0.6 + POWER / 2))
@@ -170,8 +166,6 @@ def bias_row():
     kinds = {
         "T": nmos("GND", "TAIL", "IBIAS", BIAS_W, BIAS_L, 1),
         "B": nmos("GND", "IBIAS", "IBIAS", BIAS_W, BIAS_L, 1),
-        "N": nmos("GND", "CASC", "IBIAS", BIAS_W, BIAS_L, 1),
-        "D": ndummy(BIAS_W, BIAS_L, 1),
     }
     units = [ptap(BIAS_W), ndummy(BIAS_W, BIAS_L, 1)]
     span = int(TAP_SPAN // (kinds["T"].width() + 0.3))
@@ -192,25 +186,17 @@ def abl_row():
     return units + [ndummy(ABL_W, ABL_L, 1), ptap(ABL_W)]
 
 
-def cascode_row():
-    # XMD between the halves of XMC, all in the orientation of the pass array
-    half = pmos("DRAIN", "SENSE", "CASC", PASS_W, PASS_L, CASCODE_FINGERS // 2)
-    replica = pmos("VOUT", "CASC", "CASC", PASS_W, PASS_L, 1)
-    return [ntap(PASS_W), pdummy(PASS_W, PASS_L, 1), half, replica, half, pdummy(PASS_W, PASS_L, 1), ntap(PASS_W)]
-
-
 def draw_analog(canvas, x0, y0):
     stack = [
         (abl_row(), ["SENSE", "FILTER"], ["GND", "SENSE", "ADAPT"], False),
-        (bias_row(), ["IBIAS"], ["GND", "TAIL", "IBIAS", "CASC"], False),
-        (bias_row(), ["IBIAS"], ["GND", "TAIL", "IBIAS", "CASC"], False),
+        (bias_row(), ["IBIAS"], ["GND", "TAIL", "IBIAS"], False),
+        (bias_row(), ["IBIAS"], ["GND", "TAIL", "IBIAS"], False),
         (sink_row(), ["G7"], ["GND", "G7", "OUT"], False),
     ]
     for units in pair_rows():
         stack.append((units, ["INP", "INN"], ["GND", "TAIL", "VA1", "VA2", "D4", "D5"], False))
     for units in mirror_rows():
         stack.append((units, ["D4", "D5", "VA1", "VA2"], ["VIN", "D4", "D5", "VA1", "VA2", "G7", "OUT"], True))
-    stack.append((cascode_row(), ["CASC"], ["VIN", "DRAIN", "SENSE", "CASC", "VOUT"], True))
 
     y = y0
     right = x0

@@ -129,28 +129,10 @@ def test_pass_array_holds_1000_units_with_mb_and_m9b_near_its_centre():
     units = [unit for kind in ["pass"] * (core.PASS_ROWS - 1) + ["centre"] for unit in core.pass_row(kind)]
     assert sum(unit.ng for unit in units if unit.d == "VOUT") == 1000
     centre = core.pass_row("centre")
-    singles = [index for index, unit in enumerate(centre) if unit.d in ("VG", "DRAIN")]
+    singles = [index for index, unit in enumerate(centre) if unit.d in ("VG", "SENSE")]
     assert len(singles) == 2
     middle = (len(centre) - 1) / 2
     assert all(abs(index - middle) <= 2 for index in singles)
-
-
-def test_cascode_and_replica_share_a_centroid():
-    found = placed([(core.cascode_row(), ["CASC"], ["VIN", "DRAIN", "SENSE", "CASC", "VOUT"])])
-    cascode = [entry for entry in found if entry[0] == ("SENSE", "CASC")]
-    assert sum(area for _, _, _, area in cascode) == pytest.approx(21.0)
-    assert centroid(found, [("SENSE", "CASC")])[0] == pytest.approx(centroid(found, [("CASC", "CASC")])[0], abs=0.01)
-    units = [unit for unit in core.cascode_row() if not unit.tap and not unit.dummy]
-    assert {(unit.w, unit.l) for unit in units} == {(core.PASS_W, core.PASS_L)}
-
-
-def test_xmn_sits_beside_the_ota_bias_diode():
-    found = placed([(core.bias_row(), ["IBIAS"], ["GND", "TAIL", "IBIAS", "CASC"])] * 2)
-    copy = [x for key, x, _, _ in found if key == ("CASC", "IBIAS")]
-    diode = [x for key, x, _, _ in found if key == ("IBIAS", "IBIAS")]
-    assert len(copy) == len(diode) == 2
-    pitch = core.BIAS_L + 0.38 + 0.3 + 0.3
-    assert all(abs(a - b) == pytest.approx(pitch, abs=0.01) for a, b in zip(copy, diode))
 
 
 # THE CORE
