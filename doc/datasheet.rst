@@ -17,8 +17,7 @@ Description
 The error amplifier is a current-reusing current-mode OTA (CRCM-OTA) with an NMOS input pair. A
 current-mirror buffer drives the PMOS pass device Mp (1000 units). A 1:1000 copy of the pass
 current feeds the adaptive bias loop, which raises the OTA's tail with the load and is low-pass
-filtered by RF and CF. The copy's drain is held near VOUT by a cascode set from a replica diode
-on VOUT, so the copy follows Mp into triode below 1.5 V and the tail stays bounded there. The current drawn beyond the load therefore grows with the load, from a
+filtered by RF and CF. The current drawn beyond the load therefore grows with the load, from a
 few microamperes at 10 uA to tens of microamperes at 10 mA (rows "input less load current"
 below). A 32-tap rhigh divider with a transmission-gate tree sets the output. A
 feed-forward capacitor from VOUT to FB keeps the switch resistance from adding a pole at FB.
@@ -29,8 +28,8 @@ feed-forward capacitor from VOUT to FB keeps the switch resistance from adding a
            │              │               RG ┌──┴──┐ Mb (1 unit)      │ Mp (1000 units)
      VREF ─┤INP           │  VG ──────────────┴─────┴──────────────────┴──► VOUT ─┬─ 1 uF, 10 mOhm (off chip)
            │  kaylo_ota   ├─ OUT ═══ strap ═══ VG                                 │  10 uA to 10 mA
-     FB  ──┤INN (CRCM)    │  VG ─► kaylo_abl: M9b (1 unit) ─► MC (near VOUT) ─► M8b ─┬─ RF,CF ─► M10S (1.7 units)
-           │              │                                                        └─────────► M10F (0.3 unit)
+     FB  ──┤INN (CRCM)    │        VG ─► kaylo_abl: M9b (1 unit) ─► M8b ─┬─ RF,CF ─► M10S (1.7 units)
+           │              │                                              └─────────► M10F (0.3 unit)
            │              ├─ TAIL ═══ strap ═══ ADAPT ◄──────────────── M10S + M10F drains
      IBIAS ┤100 nA in     │
            └──────────────┘
@@ -233,17 +232,17 @@ code, 10,000 dies, the noise spectrum) are in doc/records.rst.
      - slow_cold
      - fast_hot
    * - Worst difference from the transistors over 10 uA, 1 mA and 10 mA
-     - 0.003 mV
-     - 0.027 mV
-     - 0.002 mV
+     - 0.0006 mV
+     - 0.0036 mV
+     - 0.0001 mV
    * - Trim yield within 10 mV, 1000 dies
      - 100 %
      - 100 %
      - 100 %
    * - Output noise, 10 Hz to 100 kHz at 1 mA, model / transistors
-     - 35.0 / 35.7 uVrms
-     - 34.0 / 34.6 uVrms
-     - 35.3 / 36.1 uVrms
+     - 35.2 / 35.9 uVrms
+     - 34.1 / 34.8 uVrms
+     - 35.5 / 36.3 uVrms
 
 The transistor side is the extracted core. Both noise figures are estimates from .noise.
 
@@ -252,7 +251,7 @@ Layout
 
 .. figure:: plots/kaylo_core_layout.png
 
-   kaylo_core as drawn, 192.9 x 181.1 um (layout/plot.py, from the GDS that layout/kaylo_core.py
+   kaylo_core as drawn, 189.9 x 181.1 um (layout/plot.py, from the GDS that layout/kaylo_core.py
    writes).
 
 The core holds the OTA, the adaptive bias loop, the buffer and the pass device. Mp is an array
@@ -305,11 +304,11 @@ Known limits
 ------------
 
 - **Dropout.** Below the 1.5 V floor the output holds until VIN - VOUT reaches the dropout
-  voltage in the table (about 115 mV at 10 mA). The current drawn beyond the load rises as the
-  OTA saturates, to about 22 uA at 10 uA load and about 72 uA at 10 mA, near 1.1 and 1.2 V (tt,
-  extracted). The dropout plot and the rows "largest input less load current" give the figures.
-  A battery that sags below 1.5 V therefore drains faster than the quiescent current row
-  suggests.
+  voltage in the table, but the adaptive tail is not bounded there. At 10 uA the current drawn
+  beyond the load jumps from a few microamperes to about 100 uA once VIN falls below about
+  1.2 V. At 10 mA it rises from its regulated level to a peak near 1.25 V. The dropout plot and
+  the rows "largest input less load current" give the figures. A battery that sags below 1.5 V
+  therefore drains faster than the quiescent current row suggests.
 - **Inrush.** During the supply ramp the pass device charges the 1 uF output capacitor at its
   full drive, and the peak input current in the table is several times the rated load. The
   battery and its wiring must supply this peak for tens of microseconds, or the ramp must be

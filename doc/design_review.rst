@@ -218,8 +218,10 @@ now covers it. Every figure is a schematic figure.
      - Below 1.5 V the quiescent current ran away: 104 uA at 10 uA load and 162 uA at 10 mA (tt).
      - moderate, outside the range
      - Dropout bench from 1.5 V down to 1.1 V with stretch rows dropout (87 mV at tt) and
-       dropout_iq (3.6 uA at 1.3 V and 10 uA). The tail is not bounded yet: a resistor in
-       XM9B's drain collapsed the adaptive tail at slow_cold (see the failures).
+       dropout_iq (3.6 uA at 1.3 V and 10 uA). The tail is not bounded yet. A resistor in
+       XM9B's drain collapsed the adaptive tail at slow_cold, and a cascode that held the drain
+       near VOUT bounded it but left draws at fast_hot without an operating point (see the
+       failures). Both were taken out.
      - dropout bench
    * - C9
      - The crossed mirrors were named against the reference paper, and the 1:1000 copy error
@@ -252,7 +254,7 @@ the kit's PCells by a reviewer who had no part in it. The rows below cover that 
      - serious
      - layout/extracted.py merges parallel fingers of one device (same gate, bulk, model,
        length and pair of drain and source nets) into one instance with widths, fingers and
-       junction areas summed by net, and keeps every capacitor. The core becomes 31 instances.
+       junction areas summed by net, and keeps every capacitor. The core becomes 28 instances.
        Both configurations simulate this netlist, which signoff holds to the schematic and to
        Magic's capacitance. The core configuration's row runs without mismatch samples.
      - tests/test_extracted.py (a known reduction, areas on swapped fingers, garbled
@@ -262,7 +264,7 @@ the kit's PCells by a reviewer who had no part in it. The rows below cover that 
        OTA, the adaptive loop or the buffer for LVS.
      - serious
      - The core's cell entry names all four schematic files.
-     - LVS of signoff/kaylo_core.toml (28 devices and 10 ports match)
+     - LVS of signoff/kaylo_core.toml (25 devices and 10 ports match)
    * - L3
      - The extraction drops the cells' .nodeset hints, without which an operating point of the
        regulator took about 700 gmin iterations.
@@ -279,8 +281,8 @@ the kit's PCells by a reviewer who had no part in it. The rows below cover that 
      - Input error from I(Mb) + I(RG) and It = If + I(ADAPT), both read from block runs held at
        the loop's own VG and TAIL at each load. The load effect lives in the input error alone,
        and the line term is a chord about the block runs' supply, zero there.
-     - model bench and row model_match (0.003 mV at tt, 0.027 mV at slow_cold, 0.002 mV at
-       fast_hot); tests/test_model.py
+     - model bench and row model_match (0.0006 mV at tt, 0.0036 mV at slow_cold, 0.0001 mV
+       at fast_hot); tests/test_model.py
    * - L5
      - A bound of 0.4 on T_ABL allows a gain margin of 8 dB, and 10.7 dB at nominal left too
        little against 40 seeds.

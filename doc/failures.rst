@@ -159,8 +159,21 @@ XMP is in triode: up to 104 uA at 10 uA load (near VIN = 1.15 V) and 162 uA at 1
   93 uA, but at slow_cold, 1.5 V and 10 mA XM9B left saturation, T_ABL fell from 0.19 to 0.02
   and the crossover from 283 to 213 kHz. The adaptive tail collapsed inside the specified range,
   so the resistor was removed.
-- Open: a copy that holds XM9B's drain at VOUT would track XMP into dropout. It needs VOUT and a
-  bias inside kaylo_abl, which is a change of the core's ports, and is left for a later step.
+- Attempt 2: XM9B's drain held near VOUT by a PMOS cascode XMC (ten pass units), whose gate came
+  from a one-unit replica diode XMD with its source on VOUT, biased at 100 nA by XMN, a copy of
+  the OTA's XMB. kaylo_abl gained the ports VOUT and IBIAS, and the three devices were drawn into
+  the core (192.9 x 181.1 um, LVS 28 devices). The tail was bounded: the peak current beyond the
+  load fell to 22.6 uA at 10 uA and 72.1 uA at 10 mA (tt, extracted), the copy ratio went from
+  1.16, 1.07 and 1.04 to 1.03, 1.00 and 0.99, and the margins held (gain margin 12.31 dB worst
+  over 40 seeds at slow_cold and fast_hot). The dropout rose to 114 to 125 mV. In the sign-off
+  run, however, five of 40 trim draws at fast_hot found no operating point by any method, and one
+  stab draw at tt and 1 mA failed likewise. Hints on CASC and DRAIN only moved the failures
+  between runs. A 1e15 Ohm node shunt cured those draws but moved others, and a fallback
+  transient with ramped supplies brought 16 of 40 trim sweeps at fast_hot to a second solution
+  near 0 V. A cascode node that carries no current while the loop starts is the likely cause,
+  but it was not shown. The change was taken out of the cell and the drawn core.
+- Open: a third attempt needs the cascode's bias to be defined while the copy carries no
+  current, and a start-up check of that state at every corner and seed.
 
 Drawn core against the kit's rules
 ----------------------------------
@@ -230,8 +243,18 @@ gap lay between 16 and 100 kHz, where the adaptive loop's positive feedback near
 had been left out. The loop gain is now Gm Ai / (Y (1 - Gt H)), with the tail gain Gt and the
 loop's return H from the block AC runs, which gives 34.98 against 35.73 uVrms.
 
-A planted divider fault that depends on the untrimmed output
-------------------------------------------------------------
+A planted divider fault that signoff could not judge
+----------------------------------------------------
+
+The divider's taps numbered from the bottom of the string were first planted as a [[fault]]
+aimed at trim_yield, but trim_yield is a stretch row, which gates nothing, so the fault check
+judged nothing and failed. The patch stays in tests/faults and is applied by
+tests/test_divider_fault.py, which shows the yield falling below 50 %. The fault entry now plants
+a divider that senses VOUT on the core's side of the bus, which the model bench catches through
+model_match (1.996 mV at tt, against 0.0006 mV clean).
+
+The reversed taps and the untrimmed output
+------------------------------------------
 
 With the taps numbered from the bottom of the string, the trim steps the code the wrong way and a
 die leaves about twice as far from its target as it came, measured from a code 16 reading that is

@@ -59,8 +59,8 @@ Results
 -------
 
 These records were made from the model bench runs of ``signoff sim signoff/kaylo.toml model
---corner tt,slow_cold,fast_hot --samples 0`` on the drawn core with the cascoded sense device
-(extracted core, schematic divider), followed by the three make targets at each corner. They are
+--corner tt,slow_cold,fast_hot --samples 0`` on the drawn core (extracted core, schematic
+divider), followed by the three make targets at each corner. They are
 model figures. The offset spread comes from 30 seeded OTA block runs (1.93, 1.58 and 2.29 mV at
 tt, slow_cold and fast_hot) and the ratio spread from the same runs of the divider (0.078 %).
 
@@ -72,21 +72,21 @@ tt, slow_cold and fast_hot) and the ratio spread from the same runs of the divid
      - slow_cold
      - fast_hot
    * - Output grid, worst untrimmed error at code 16
-     - -6.96 mV at 1.5 V, 85 C, 10 mA
-     - -8.45 mV at 1.5 V, 85 C, 10 mA
-     - -6.38 mV at 1.5 V, 85 C, 10 mA
+     - -6.63 mV at 1.5 V, 85 C, 10 mA
+     - -7.21 mV at 1.5 V, 85 C, 10 mA
+     - -6.12 mV at 1.5 V, 85 C, 10 mA
    * - Output grid, span of one code over supply, temperature and load
-     - 5.56 to 5.90 mV
-     - 7.05 to 7.50 mV
-     - 5.04 to 5.35 mV
+     - 5.23 to 5.56 mV
+     - 5.81 to 6.18 mV
+     - 4.79 to 5.09 mV
    * - Trim yield, 10,000 dies, seed 1
-     - 100 %, worst die -4.40 mV
-     - 100 %, worst die -5.74 mV
-     - 100 %, worst die -4.15 mV
+     - 100 %, worst die -4.25 mV
+     - 100 %, worst die -4.65 mV
+     - 100 %, worst die -4.11 mV
    * - Noise, 10 Hz to 100 kHz at 1 mA
-     - 34.98 uVrms, 193 nV/rtHz at 1 kHz
-     - 33.97 uVrms, 196 nV/rtHz at 1 kHz
-     - 35.29 uVrms, 192 nV/rtHz at 1 kHz
+     - 35.15 uVrms, 193 nV/rtHz at 1 kHz
+     - 34.14 uVrms, 195 nV/rtHz at 1 kHz
+     - 35.46 uVrms, 191 nV/rtHz at 1 kHz
 
 Every worst point lies at the low supply, the hot end and full load, where the input error and
 the line term add. The line term is one chord a temperature taken at 1 mA, and against the
