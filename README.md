@@ -49,9 +49,9 @@ because the divider has no layout.
 | psrr | supply rejection at 1 kHz, 10 uA | at least 40 dB | 61.2 dB | 21.2 dB | slow_cold | psrr | extracted core |
 | startup | settling after a 100 us supply ramp | at most 1000 us | 114.5 us | 885 us | slow_cold | startup | extracted core |
 | iq | quiescent current at 10 uA load | at most 5 uA | 3.66 uA | 1.34 uA | tt | iq | extracted core |
-| model_match | model against transistors | at most 1.5 mV | not built | | | | |
+| model_match | model against transistors, same code, worst of 10 uA, 1 mA and 10 mA | at most 1.5 mV | 0.0006 mV | 1.499 mV | tt | model | model against extracted core |
 | noise (stretch) | output noise, 10 Hz to 100 kHz, 1 mA, from .noise | at most 60 uVrms | 36.3 uVrms | 23.7 uVrms | fast_hot | noise | extracted core |
-| trim_yield (stretch) | model dies within 10 mV | at least 99 % | not built | | | | |
+| trim_yield (stretch) | model dies of 1000 within 10 mV after trim | at least 99 % | 100 % | 1 % | every corner | model | model |
 
 The project holds these rows of its own:
 
@@ -70,19 +70,32 @@ signoff/kaylo_core.toml, which ends SIGNOFF PASS. The adaptive loop's return rat
 loop's crossover is at most 0.24 over every stab run. The start-up bench also prints the peak
 supply current during the ramp, 60.8 mA at tt, 45.2 mA at slow_cold and 58.1 mA at fast_hot.
 After the load step the output recovers to within 1 mV in 32.6 to 51.6 us, and the overshoot
-after the step down is at most 1.19 mV. Two of the 360 stab runs (tt and slow_cold, 10 mA) reached
+after the step down is at most 1.19 mV. Two of the 360 stab runs (tt sample 15 and slow_cold sample 29, 10 mA) reached
 their operating point only through the 2 ms transient fallback, which the benches accept once
 the output regulates.
 
-Both planted faults are caught: tests/faults/ota_output_mirror.patch (an OTA output mirror on
-the wrong diode, made in the schematic and the layout alike) by function_tt, and
-tests/faults/sense_copy_on_vg.patch (the sense device drawn as a copy of Mb, drain on VG) by LVS.
-Below 1.5 V the quiescent current still runs away (up to 162 uA near 1.25 V at 10 mA, tt),
-which is listed in signoff/pending. The model row waits for the Python model.
+The three planted faults are caught: tests/faults/ota_output_mirror.patch (an OTA output mirror
+on the wrong diode, made in the schematic and the layout alike) by function_tt (986 mV),
+tests/faults/sense_copy_on_vg.patch (the sense device drawn as a copy of Mb, drain on VG) by LVS,
+and tests/faults/divider_sense_before_wire.patch (the divider sensing VOUT on the core's side of
+the 0.2 Ohm bus) by model_match (2.0 mV), which no function row can see. A fourth planted
+patch, the divider's taps numbered from the bottom of the string, is applied by
+tests/test_divider_fault.py, where the model's yield falls below 50 %. It has no fault entry,
+because trim_yield is a stretch row and a fault check judges no stretch row. Below 1.5 V the
+quiescent current still runs away (up to 162 uA near 1.25 V at 10 mA, tt), which is listed in
+signoff/pending.
 
-The whole of .ci/run took 377 s on 8 cores and 2,733 CPU seconds (user and system), within the
+The model bench also prints the model's noise beside the transistors' .noise figure at 1 mA,
+35.2 against 35.9 uVrms at tt, 34.1 against 34.8 at slow_cold and 35.5 against 36.3 at fast_hot.
+Both are estimates from .noise. Its offset spread comes from OTA block runs (sigma 1.93 mV at tt,
+30 seeds) and is wider than the closed-loop figure of offset_sigma (1.36 mV, 40 seeds), so the
+yield is the more pessimistic of the two. Offset runs on the schematic gave 1.76 and 1.35 mV and
+on the extracted core 1.36 and 1.44 mV for two sets of 40 seeds, so the difference between
+netlists lies within the spread of 40 draws.
+
+The whole of .ci/run took 520 s on 8 cores and 3,466 CPU seconds (user and system), within the
 3,600 CPU seconds budgeted for the sign-off with its planted faults. `signoff run
-signoff/kaylo.toml` ends SIGNOFF OPEN, with model_match the one open row.
+signoff/kaylo.toml` and `signoff run signoff/kaylo_core.toml` both end SIGNOFF PASS.
 
 ## Pins
 
