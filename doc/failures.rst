@@ -251,7 +251,7 @@ aimed at trim_yield, but trim_yield is a stretch row, which gates nothing, so th
 judged nothing and failed. The patch stays in tests/faults and is applied by
 tests/test_divider_fault.py, which shows the yield falling below 50 %. The fault entry now plants
 a divider that senses VOUT on the core's side of the bus, which the model bench catches through
-model_match (1.996 mV at tt, against 0.0006 mV clean).
+model_match (1.999 mV at tt in the CI run, against 0.0006 mV clean).
 
 The reversed taps and the untrimmed output
 ------------------------------------------
