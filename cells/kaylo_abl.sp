@@ -1,8 +1,22 @@
-.subckt kaylo_abl VG TAIL VIN GND
-* The copy is not exactly 1:1000. XM9B runs at 1.15 to 1.41 V of Vsd against 0.60 V in XMP, so
-* it carries 1.16, 1.07 and 1.04 of XMP's current over 1000 at 10 uA, 1 mA and 10 mA (tt,
-* buffer_dc bench). A model of the adaptive tail must take I(ADAPT) as simulated.
-XM9B SENSE VG VIN VIN sg13_hv_pmos w=2.1u l=0.4u ng=1     ; one unit of XMP in kaylo_buffer
+.subckt kaylo_abl VG TAIL SENSE CASC BIASP VOUT IBIAS VIN GND
+XM9B DRAIN VG VIN VIN sg13_hv_pmos w=2.1u l=0.4u ng=1     ; one unit of XMP in kaylo_buffer
+
+* SENSE DRAIN HELD AT VOUT
+* Below 1.5 V XMP drops into triode while a copy with its drain on the XM8B diode stays
+* saturated, and the copy grows from 1:1000 towards 1:1. XMC holds XM9B's drain near VOUT
+* instead, at the gate voltage of the XMD replica.
+XMC SENSE CASC DRAIN VIN sg13_hv_pmos w=21u l=0.4u ng=10  ; ten units, drain near VOUT up to 10 mA
+XMD CASC CASC VOUT VIN sg13_hv_pmos w=2.1u l=0.4u ng=1    ; one unit
+XMN CASC IBIAS GND GND sg13_hv_nmos w=4u l=4u ng=1        ; half of XMB in kaylo_ota, 50 nA
+
+* ALWAYS-ON BIAS
+* XPA keeps XMC on with no copy current, so DRAIN and SENSE are defined at every operating
+* point. Its 20 nA reaches the tail doubled, which XMT's ninth unit makes up for.
+XNB BIASP IBIAS GND GND sg13_hv_nmos w=4u l=20u ng=1      ; a tenth of XMB, 10 nA
+XPB BIASP BIASP VIN VIN sg13_hv_pmos w=1u l=8u ng=1
+XPA DRAIN BIASP VIN VIN sg13_hv_pmos w=2u l=8u ng=1       ; 20 nA
+
+* SENSE MIRROR
 XM8B SENSE SENSE GND GND sg13_hv_nmos w=40u l=1u ng=10    ; 4u/1u fingers shared with XM10S and XM10F, so XM10's vdss is 107 mV at 10 mA at ss and -20 C, 87 mV below TAIL
 
 * SLOW AND FAST PATHS, A = 2 IN ALL
@@ -16,5 +30,5 @@ XCF FILTER GND cap_cmim w=40u l=40u                       ; 2.4 pF, corner near 
 XM10S TAIL FILTER GND GND sg13_hv_nmos w=68u l=1u ng=17   ; 17 fingers against ten in XM8B
 XM10F TAIL SENSE GND GND sg13_hv_nmos w=12u l=1u ng=3     ; three fingers
 
-.nodeset v(SENSE)=0.41 v(FILTER)=0.41                     ; operating-point hint, see kaylo_ota
+.nodeset v(SENSE)=0.41 v(FILTER)=0.41 v(CASC)=0.45 v(DRAIN)=1.15   ; operating-point hint, see kaylo_ota
 .ends kaylo_abl

@@ -36,7 +36,7 @@ XM7B OUT G7 GND GND sg13_hv_nmos w=24u l=3u ng=4 m=1
 * Unit 8u/4u, 32 um2: If and with it the light-load Gm vary about 3 % with mismatch.
 * XMT stays in weak inversion, with vdss near 93 mV at ss and -20 C.
 XMB IBIAS IBIAS GND GND sg13_hv_nmos w=8u l=4u ng=2 m=1
-XMT TAIL IBIAS GND GND sg13_hv_nmos w=8u l=4u ng=2 m=10
+XMT TAIL IBIAS GND GND sg13_hv_nmos w=8u l=4u ng=2 m=9
 
 * OPERATING-POINT HINT
 * The closed regulator needs about 700 Newton iterations of gmin stepping without these
