@@ -18,7 +18,9 @@ set wr_vecnames
 save v(vout) i(VSUP) @bload[i]
 
 * Each sweep starts at 1.5 V, where the loop regulates, and walks down, so every lower supply
-* starts from the point above it.
+* starts from the point above it. The peak of the input current at tt stays within 1 % of its top
+* over 20 mV at 10 uA and 23 mV at 10 mA, so the 5 mV step keeps it: a 0.5 mV step moved the worst
+* current by 0.007 % and 0.019 %.
 alter VLOAD dc = 0
 dc VSUP 1.5 1.1 -5m
 wrdata dropout_light.txt v(vout) i(VSUP) @bload[i]

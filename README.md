@@ -216,7 +216,7 @@ extracted core. The whole CI run's time is given under Results.
 | iq | 100 us supply ramp into 120 kOhm, mean input current over the last 0.5 ms of 3 ms | iq_ua | 8.0 s |
 | startup | 100 us supply ramp into 120 kOhm and into 120 Ohm, 2 ms each | settle_us, final_err_mv, op_err_mv, peak_iin_ma | 11.8 s |
 | noise | .noise at 1 mA, 10 Hz to 100 kHz | vn_uvrms | 6.3 s |
-| dropout | VIN from 1.5 V down to 1.1 V at 10 uA and 10 mA | dropout_mv, iq_1v3_ua | 7.1 s |
+| dropout | VIN from 1.5 V down to 1.1 V at 10 uA and 10 mA | dropout_mv, iq_1v3_ua, iq_dropout_ua, iq_dropout_rise_ua | 7.1 s |
 | model | block runs at three temperatures, 30 mismatch runs, the regulator at three loads and its .noise, 1000 model dies through the trim | match_mv, yield_pct, noise_model_uvrms, noise_tran_uvrms | 29 s |
 | rules (core) | LU.b and wide-metal spacing on the GDS | lub_violations, wide_space_violations | under 3 s |
 
