@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 0
 PYTHON ?= python3
-BENCHES := reg trim offset step psrr iq startup noise dropout
+BENCHES := reg trim offset step psrr iq startup noise dropout ilim short ilim_loop
 STAB_LOADS := iload=10u,1m,10m
 BLOCK_BENCHES := ota_dc ota_ac buffer_dc divider_dc headroom
 CROSSINGS := benches/crossings.toml

@@ -237,6 +237,19 @@ def worst_over_loads(figures):
     return tuple(max(column) for column in zip(*figures.values()))
 
 
+def worst_in_window(values, low, high):
+    """The value with the least margin to the nearer bound of the window low to high; a value
+    outside the window has a negative margin."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasureError("no value to judge")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("a value is not finite")
+    if not low < high:
+        raise MeasureError(f"the window {low} to {high} is empty")
+    return min(values, key=lambda value: min(value - low, high - value))
+
+
 # TRANSIENTS
 def settle_time(time, value, final, tolerance):
     """Time after which value stays within tolerance of final; None if the last sample is not."""

@@ -373,6 +373,23 @@ def test_worst_over_loads_in_both_orders(loads):
     assert measure.worst_over_loads(ordered) == (112e-6, 7e-6, 5e-3)
 
 
+@pytest.mark.parametrize("values, worst", [
+    ((93.4, 108.1), 108.1),   # both above the window, the farther one
+    ((16.0, 38.0), 16.0),     # both inside, 1 mA from the floor against 2 mA from the ceiling
+    ((12.0, 41.0), 12.0),     # both outside, 3 mA below against 1 mA above
+    ((25.0, 14.5), 14.5),     # one inside, one just below
+])
+def test_worst_in_window_in_both_orders(values, worst):
+    assert measure.worst_in_window(values, 15.0, 40.0) == worst
+    assert measure.worst_in_window(values[::-1], 15.0, 40.0) == worst
+
+
+@pytest.mark.parametrize("values, low, high", [((), 15.0, 40.0), ((20.0, math.nan), 15.0, 40.0), ((20.0,), 40.0, 15.0)])
+def test_worst_in_window_refuses_bad_input(values, low, high):
+    with pytest.raises(measure.MeasureError):
+        measure.worst_in_window(values, low, high)
+
+
 def test_worst_over_no_load_is_refused():
     with pytest.raises(measure.MeasureError):
         measure.worst_over_loads({})

@@ -1,0 +1,118 @@
+import importlib.util
+import pathlib
+import shutil
+
+import numpy as np
+import pytest
+
+from kaylo import measure
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SPEC = importlib.util.spec_from_file_location("ilim_post", ROOT / "benches" / "ilim_post.py")
+ilim_post = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(ilim_post)
+
+# The case sweep holds 1.195 V at 10 mA, so the 10 % level is 1.0755 V, crossed between 1.150 V
+# at 30 mA and 0.990 V at 35 mA.
+FALL_A = 30e-3 + 5e-3 * (1.150 - 0.9 * 1.195) / (1.150 - 0.990)
+
+
+def run_folder(tmp_path, sweep="ilim_sweep.txt", short="ilim_short.txt"):
+    shutil.copy(CASES / "ngspice_source_stepping.log", tmp_path / "run.log")
+    (tmp_path / "run.sp").write_text("* deck\n.control\ndc VLOAD 3 4.6 0.005\n.endc\n.end\n")
+    shutil.copy(CASES / sweep, tmp_path / "ilim_sweep.txt")
+    shutil.copy(CASES / short, tmp_path / "ilim_short.txt")
+    return tmp_path
+
+
+def printed(text):
+    return {key.strip(): float(value) for key, _, value in (line.partition("=") for line in text.splitlines())}
+
+
+# FALL
+def test_fall_of_the_case_sweep():
+    load, vout = ilim_post.read_sweep(CASES / "ilim_sweep.txt")
+    assert ilim_post.fall_current(load, vout) == pytest.approx(FALL_A, rel=1e-9)
+    assert FALL_A == pytest.approx(32.33e-3, abs=0.01e-3)
+
+
+def test_fall_is_taken_from_the_value_at_10_ma():
+    # The same shape 20 mV higher falls through its own 10 % level later, at 1.0935 V.
+    load, vout = ilim_post.read_sweep(CASES / "ilim_sweep.txt")
+    fall = ilim_post.fall_current(load, vout + 0.02)
+    assert fall == pytest.approx(30e-3 + 5e-3 * (1.170 - 0.9 * 1.215) / 0.160, rel=1e-9)
+
+
+def test_first_fall_counts():
+    load = np.array([10e-3, 20e-3, 30e-3, 40e-3, 50e-3])
+    vout = np.array([1.2, 1.0, 1.2, 1.0, 0.5])
+    assert ilim_post.fall_current(load, vout) == pytest.approx(10e-3 + 10e-3 * 0.12 / 0.2)
+
+
+@pytest.mark.parametrize("case", ["not_10_ma", "not_regulating", "never_falls", "load_turns_back", "one_point"])
+def test_a_sweep_that_cannot_give_a_fall_is_refused(case):
+    load = np.array([10e-3, 20e-3, 30e-3, 40e-3])
+    vout = np.array([1.195, 1.19, 1.0, 0.5])
+    if case == "not_10_ma":
+        load = load * 1.1
+    elif case == "not_regulating":
+        vout = vout - 0.05
+    elif case == "never_falls":
+        vout = np.full(4, 1.195)
+    elif case == "load_turns_back":
+        load = np.array([10e-3, 20e-3, 15e-3, 40e-3])
+    elif case == "one_point":
+        load, vout = load[:1], vout[:1]
+    with pytest.raises(measure.MeasureError):
+        ilim_post.fall_current(load, vout)
+
+
+# SHORT
+def test_short_current_is_read():
+    assert ilim_post.short_current(CASES / "ilim_short.txt") == pytest.approx(25e-3)
+
+
+@pytest.mark.parametrize("case", ["ilim_short_not_held.txt", "ilim_short_no_current.txt"])
+def test_a_short_that_is_not_held_or_not_printed_is_refused(case):
+    with pytest.raises(measure.MeasureError):
+        ilim_post.short_current(CASES / case)
+
+
+def test_a_current_into_the_macro_is_refused(tmp_path):
+    path = tmp_path / "ilim_short.txt"
+    path.write_text("vout_short = 2.5e-05\ni_short = -2.5e-02\n")
+    with pytest.raises(measure.MeasureError):
+        ilim_post.short_current(path)
+
+
+# WHOLE RUN
+@pytest.mark.parametrize("short_a, worst_a", [(25e-3, FALL_A), (38e-3, 38e-3)])
+def test_worse_of_fall_and_short(short_a, worst_a, tmp_path, monkeypatch, capsys):
+    # 32.3 mA lies 7.7 mA inside the ceiling; 25 mA lies 10 mA inside, 38 mA only 2 mA.
+    folder = run_folder(tmp_path)
+    (folder / "ilim_short.txt").write_text(f"vout_short = 2.5e-05\ni_short = {short_a:.10e}\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert ilim_post.main() == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["ilim_fall_ma"] == pytest.approx(FALL_A * 1e3, rel=1e-3)
+    assert figures["ilim_short_ma"] == pytest.approx(short_a * 1e3, rel=1e-3)
+    assert figures["ilim_ma"] == pytest.approx(worst_a * 1e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["missing_sweep", "garbled_sweep", "missing_short", "not_held", "transient_op"])
+def test_a_bad_run_prints_nothing(case, tmp_path, monkeypatch, capsys):
+    folder = run_folder(
+        tmp_path,
+        sweep="ilim_sweep_garbled.txt" if case == "garbled_sweep" else "ilim_sweep.txt",
+        short="ilim_short_not_held.txt" if case == "not_held" else "ilim_short.txt",
+    )
+    if case == "missing_sweep":
+        (folder / "ilim_sweep.txt").unlink()
+    elif case == "missing_short":
+        (folder / "ilim_short.txt").unlink()
+    elif case == "transient_op":
+        shutil.copy(CASES / "ngspice_transient_op.log", folder / "run.log")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert ilim_post.main() != 0
+    assert capsys.readouterr().out == ""

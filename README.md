@@ -217,6 +217,9 @@ extracted core. The whole CI run's time is given under Results.
 | startup | 100 us supply ramp into 120 kOhm and into 120 Ohm, 2 ms each | settle_us, final_err_mv, op_err_mv, peak_iin_ma | 11.8 s |
 | noise | .noise at 1 mA, 10 Hz to 100 kHz | vn_uvrms | 6.3 s |
 | dropout | VIN from 1.5 V down to 1.1 V at 10 uA and 10 mA | dropout_mv, iq_1v3_ua | 7.1 s |
+| ilim | dc sweep of the load from 10 mA up to 400 mA, then VOUT held at ground through 1 mOhm | ilim_ma, the worse of ilim_fall_ma (output 10 % below its 10 mA value) and ilim_short_ma | 4.6 s |
+| short | 0.1 Ohm bench switch on VOUT at 10 mA for 200 us, then released, 1.05 ms after | ilim_ripple_pct, recover_us, ilim_mean_ma, peak_iin_ma | 13.0 s |
+| ilim_loop | kaylo_core with VOUT shorted through 0.1 Ohm, opened between ADAPT and TAIL (double injection) | ilim_pm_deg, ilim_fc_khz, ilim_dc_gain_db | 3.6 s |
 | model | block runs at three temperatures, 30 mismatch runs, the regulator at three loads and its .noise, 1000 model dies through the trim | match_mv, yield_pct, noise_model_uvrms, noise_tran_uvrms | 29 s |
 | rules (core) | LU.b and wide-metal spacing on the GDS | lub_violations, wide_space_violations | under 3 s |
 
