@@ -14,7 +14,7 @@ HARD_POINT_BENCHES := startup iq
 HARD_POINT := ff_cold_2v0
 EXTRACTED := build/layout/kaylo_core_extracted.spice
 CORE_SOURCES := layout/kaylo_core.py layout/draw.py layout/extracted.py \
-	cells/kaylo_core.sp cells/kaylo_ota.sp cells/kaylo_abl.sp cells/kaylo_buffer.sp
+	cells/kaylo_core.sp cells/kaylo_ota.sp cells/kaylo_abl.sp cells/kaylo_ilim.sp cells/kaylo_buffer.sp
 
 .PHONY: sim blocks crossings test netlist check-netlist pytest signoff stab $(BENCHES) $(BLOCK_BENCHES)
 

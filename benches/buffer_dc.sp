@@ -3,7 +3,11 @@ KAYLO buffer and adaptive bias, operating points and VG impedance
 * SUPPLIES AND CELLS
 VIN vin 0 {vdd}
 XBUF vg vout vin 0 kaylo_buffer
-XABL vg tail vin 0 kaylo_abl
+XABL vg tail sense casc biasp vout ibias vin 0 kaylo_abl
+XLIM vg sense casc biasp ibias vin 0 kaylo_ilim
+IBIAS vin ibias 100n
+RBIAS vin ibias 200meg
+XBIAS ibias ibias 0 0 sg13_hv_nmos w=8u l=4u ng=2
 VOUT vout 0 1.2
 VTAIL tail 0 0.35
 

@@ -39,7 +39,10 @@ def fall_current(load, vout):
     if len(below) == 0:
         raise measure.MeasureError(f"the output stays within {FALL:.0%} up to {load[-1] * 1e3:.4g} mA")
     index = int(below[0])
-    if np.any(np.diff(load[: index + 1]) <= 0):
+    # At slow_cold the limit folds back a little, so the output drops in one step from 6 % to
+    # 60 % low while the load current falls back with it. The points still in regulation must
+    # rise; the first point past the fall may lie below them.
+    if index < 1 or np.any(np.diff(load[:index]) <= 0):
         raise measure.MeasureError("the load current does not rise up to the fall")
     share = (vout[index - 1] - target) / (vout[index - 1] - vout[index])
     return float(load[index - 1] + share * (load[index] - load[index - 1]))

@@ -18,7 +18,7 @@ MISMATCH_TEMP_C = 27.0
 YIELD_DIES = 1000
 YIELD_SEED = 1
 TRIM_LOAD_A = 1e-3
-TRANSIENT_OP = "optran 1 1 1 1u 2m 0"  # a failed operating point settles for 2 ms, not ngspice's 10 us
+TRANSIENT_OP = "optran 1 1 1 1u 2m 200u"  # a failed operating point settles for 2 ms with its sources ramped over 200 us
 SERVO_GAIN = 1e4  # VG per volt of VOUT error in the buffer run, so VOUT sits within 50 uV
 TAIL_GUESS_V = 0.33
 TAIL_AGREEMENT_V = 2e-3  # the two passes of the block runs
@@ -76,6 +76,7 @@ CELLS = """.include {header}
 .include {netlist}
 .include {root}/cells/kaylo_ota.sp
 .include {root}/cells/kaylo_abl.sp
+.include {root}/cells/kaylo_ilim.sp
 .include {root}/cells/kaylo_buffer.sp
 .include {root}/cells/kaylo_divider.sp
 """
@@ -95,8 +96,12 @@ VBREF bvref 0 {vset}
 EBSERVO bvg bvset bvout bvref {servo_gain}
 BBLOAD bvout 0 I = 10u * pwr(10, v(bdecade)) + {divider_current}
 BBADAPT badapt 0 V = {tails}
+IBBIAS bvin bibias 100n
+RBBIAS bvin bibias 200meg
+XBBIAS bibias bibias 0 0 sg13_hv_nmos w=8u l=4u ng=2
 XBUF bvg bvout bvin 0 kaylo_buffer
-XABL bvg badapt bvin 0 kaylo_abl
+XABL bvg badapt bsense bcasc bbiasp bvout bibias bvin 0 kaylo_abl
+XLIM bvg bsense bcasc bbiasp bibias bvin 0 kaylo_ilim
 .nodeset v(bvout)={vset} v(bvg)=1.3
 """
 
@@ -290,8 +295,12 @@ VAOUT avout 0 {vset} ac 0
 CAOUT avout aesr 1u
 RAESR aesr 0 10m
 VAADAPT aadapt 0 {tail:.6f}
+IABIAS avin aibias 100n
+RABIAS avin aibias 200meg
+XABIAS aibias aibias 0 0 sg13_hv_nmos w=8u l=4u ng=2
 XBUFA avg avout avin 0 kaylo_buffer
-XABLA avg aadapt avin 0 kaylo_abl
+XABLA avg aadapt asense acasc abiasp avout aibias avin 0 kaylo_abl
+XLIMA avg asense acasc abiasp aibias avin 0 kaylo_ilim
 
 * DIVIDER AT THE CODE
 VDIN dvin 0 {{vdd}}

@@ -348,13 +348,14 @@ def spice_number(text):
 
 
 def transient_op_length(deck_text):
-    """Run time of the transient operating point that a deck's optran command sets, or None."""
+    """Time that the transient operating point of a deck's optran command runs after its source
+    ramp, or None."""
     for line in deck_text.splitlines():
         fields = line.split()
         if fields and fields[0].lower() == "optran":
             if len(fields) != 7:
                 raise MeasureError(f"optran needs six values: {line.strip()!r}")
-            return spice_number(fields[5])
+            return spice_number(fields[5]) - spice_number(fields[6])
     return None
 
 

@@ -50,6 +50,14 @@ def test_first_fall_counts():
     assert ilim_post.fall_current(load, vout) == pytest.approx(10e-3 + 10e-3 * 0.12 / 0.2)
 
 
+def test_a_fold_at_the_fall_is_interpolated_across_the_jump():
+    load = np.array([10e-3, 20e-3, 26e-3, 25e-3])
+    vout = np.array([1.2, 1.19, 1.13, 0.48])
+    target = 0.9 * 1.2
+    share = (1.13 - target) / (1.13 - 0.48)
+    assert ilim_post.fall_current(load, vout) == pytest.approx(26e-3 - share * 1e-3)
+
+
 @pytest.mark.parametrize("case", ["not_10_ma", "not_regulating", "never_falls", "load_turns_back", "one_point"])
 def test_a_sweep_that_cannot_give_a_fall_is_refused(case):
     load = np.array([10e-3, 20e-3, 30e-3, 40e-3])
@@ -62,6 +70,7 @@ def test_a_sweep_that_cannot_give_a_fall_is_refused(case):
         vout = np.full(4, 1.195)
     elif case == "load_turns_back":
         load = np.array([10e-3, 20e-3, 15e-3, 40e-3])
+        vout = np.array([1.195, 1.19, 1.19, 0.5])
     elif case == "one_point":
         load, vout = load[:1], vout[:1]
     with pytest.raises(measure.MeasureError):

@@ -4,7 +4,7 @@ import pathlib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODELS = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-LEAF_CELLS = ("kaylo_ota", "kaylo_abl", "kaylo_buffer", "kaylo_tgate", "kaylo_inv")
+LEAF_CELLS = ("kaylo_ota", "kaylo_abl", "kaylo_ilim", "kaylo_buffer", "kaylo_tgate", "kaylo_inv")
 
 spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim_bench.py")
 trim_bench = importlib.util.module_from_spec(spec)
