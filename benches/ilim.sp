@@ -16,8 +16,8 @@ RSHORT vout vshort 1g
 VSHORT vshort 0 dc 0
 
 .control
-* A failed operating point falls back to a 2 ms transient with the sources ramped over 200 us.
-optran 1 1 1 1u 2m 200u
+* A failed operating point falls back to a 2 ms transient, long enough for the output to settle.
+optran 1 1 1 1u 2m 0
 set wr_singlescale
 set wr_vecnames
 save v(vout) @bload[i] i(VSHORT)

@@ -30,8 +30,8 @@ VPROBE_TAIL tail tail_abl dc 0 ac 0
 IPROBE_TAIL 0 tail dc 0 ac 0
 
 .control
-* A failed operating point falls back to a 2 ms transient with the sources ramped over 200 us.
-optran 1 1 1 1u 2m 200u
+* A failed operating point falls back to a 2 ms transient, long enough for the output to settle.
+optran 1 1 1 1u 2m 0
 option keepopinfo
 set wr_singlescale
 set wr_vecnames

@@ -10,8 +10,8 @@ VSUP vin 0 {vdd}
 XDUT vin vout 0 vref ibias trim0 trim1 trim2 trim3 trim4 kaylo
 
 .control
-* A failed operating point falls back to a 2 ms transient with the sources ramped over 200 us.
-optran 1 1 1 1u 2m 200u
+* A failed operating point falls back to a 2 ms transient, long enough for the output to settle.
+optran 1 1 1 1u 2m 0
 op
 let vout_op = v(vout)
 print vout_op > op_vout.txt

@@ -19,8 +19,8 @@ BSHORT vout vshort I = v(vout, vshort) * pwr(10, 9 * v(switch) - 8)
 VSHORT vshort 0 dc 0
 
 .control
-* A failed operating point falls back to a 2 ms transient with the sources ramped over 200 us.
-optran 1 1 1 1u 2m 200u
+* A failed operating point falls back to a 2 ms transient, long enough for the output to settle.
+optran 1 1 1 1u 2m 0
 set wr_singlescale
 set wr_vecnames
 save v(vout) i(VSHORT) i(VSUP) v(switch)

@@ -11,8 +11,8 @@ RLOAD vout 0 120k
 XDUT vin vout 0 vref ibias trim0 trim1 trim2 trim3 trim4 kaylo
 
 .control
-* A failed operating point falls back to a 2 ms transient with the sources ramped over 200 us.
-optran 1 1 1 1u 2m 200u
+* A failed operating point falls back to a 2 ms transient, long enough for the output to settle.
+optran 1 1 1 1u 2m 0
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vin) i(VSUP)

@@ -9,8 +9,8 @@ ILOAD vout 0 PWL(0 10u 5u 10u 5.1u 10m 65.1u 10m 65.2u 10u 105.2u 10u)
 XDUT vin vout 0 vref ibias trim0 trim1 trim2 trim3 trim4 kaylo
 
 .control
-* A failed operating point falls back to a 2 ms transient with the sources ramped over 200 us.
-optran 1 1 1 1u 2m 200u
+* A failed operating point falls back to a 2 ms transient, long enough for the output to settle.
+optran 1 1 1 1u 2m 0
 set wr_singlescale
 set wr_vecnames
 save v(vout)

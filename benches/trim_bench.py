@@ -12,7 +12,7 @@ from kaylo import divider, measure, trim  # noqa: E402
 SWEEP_TEMP_C = (-20.0, 27.0, 85.0)
 TRIM_LOAD_DECADE = 2
 SAME_DRAW_V = 1e-6
-TRANSIENT_OP = "optran 1 1 1 1u 2m 200u"  # a failed operating point settles for 2 ms with its sources ramped over 200 us
+TRANSIENT_OP = "optran 1 1 1 1u 2m 0"  # a failed operating point settles for 2 ms, not ngspice's 10 us
 
 # SWEEP PATH
 # Supply and load decade (0, 2 and 3 for 10 uA, 1 mA and 10 mA) follow one swept source, so each

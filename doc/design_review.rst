@@ -289,3 +289,122 @@ the kit's PCells by a reviewer who had no part in it. The rows below cover that 
      - serious
      - The gain margin is the bound, 10 dB for every seed, with 12 dB or more at nominal.
      - stab runs with the project's row gain_margin (C1)
+
+Review of the drawn core and the circuit at its limits
+------------------------------------------------------
+
+After the model landed, the drawn core, its reduced extraction, the model and the regulator at
+the limits of the specification were read and run as at a design review. The rows below are
+that review's findings (D) and those of the review of the protection and macro plan (P). The
+column "Covered by" names the row, test or run that covers each case in this project, or the
+step of the plan that will. D9 to D14 belong to the model and bench repairs, and D3, D4, D15,
+D16, P4 and P5 to the macro drawn whole. Neither is built yet, and both stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - The crossed mirrors were not common-centroid. M4a:M4b and M5a:M5b were 6.4 um apart,
+       M4c:M6a and M5c:M6b 8.0 um, while the README said every crossed pair shared a centroid.
+     - Each diode split into single fingers placed point-symmetrically in both rows.
+     - row core_mirror_offset (centroids bench of signoff/kaylo_core.toml, mirror_offset_um at
+       most 0.5 um), tests/test_centroids.py
+   * - D2
+     - Mb and M9b were single fingers on their own active areas while Mp's fingers share long
+       diffusion strips. The kit's models have no stress or well-proximity terms, so no bench
+       sees the copy error.
+     - Mb, M9b, the limit's sense unit and the cascode units drawn as fingers of a pass-array
+       strip between Mp-like neighbours and off dummies.
+     - LVS of signoff/kaylo_core.toml; the layout script's pass strip (no simulation can see it)
+   * - D3
+     - No macro an integrator can place.
+     - The macro drawn whole with edge pins, a SENSE pin and an abstract view.
+     - macro step (pending key macro)
+   * - D4
+     - The core's power path drops about 1.3 mV a side at 10 mA, which no netlist carries.
+     - SENSE pin, the estimate in the datasheet.
+     - macro step (pending key macro)
+   * - D5
+     - No substrate ties inside the pass array and no guard rings.
+     - p+ tap strips in the well gaps, a VIN n-well ring and a GND p+ ring around the array, a
+       p+ ring around the input pair.
+     - row core_latchup (rules bench), DRC and LVS of signoff/kaylo_core.toml
+   * - D6
+     - No output current limit: 144.5 mA into a shorted VOUT at tt and 2.0 V, 45 to 61 mA of
+       inrush.
+     - kaylo_ilim, 15 to 40 mA at every corner, capping the inrush too.
+     - rows ilim_ma (ilim bench, 40 seeds), ilim_ripple_pct and recover_us (short bench),
+       peak_iin_ma (startup bench); tests/test_ilim_post.py
+   * - D7
+     - In dropout Mp enters deep triode while M9b stays saturated, so the copy becomes 1:1 and
+       the tail follows, 104 uA in all.
+     - The cascode that holds M9b's drain at VOUT, with an always-on bias of 20 nA.
+     - rows iq_dropout and iq_dropout_rise (dropout bench at every corner);
+       tests/test_dropout_post.py
+   * - D8
+     - The stretch row dropout_iq is taken at 1.3 V, where the output still regulates.
+     - The worst over the whole sweep as rows of their own, dropout_iq kept.
+     - rows iq_dropout and iq_dropout_rise
+   * - D9
+     - The step bench judges recovery before the output has settled at slow_cold.
+     - Hold the load until the output settles, judge against that point.
+     - model and bench step (pending key bench_repairs)
+   * - D10
+     - A trim code change while regulating stops the simulator.
+     - Codes static before the load, a code-change bench.
+     - model and bench step (pending key bench_repairs)
+   * - D11
+     - model_match is met by construction and the model refuses unsampled points.
+     - Equations that answer anywhere in the range, a validation figure.
+     - model and bench step (pending key model_validation)
+   * - D12
+     - The yield's dies vary one offset and one divider scale, optimistic in the tail.
+     - Resample whole seed vectors.
+     - model and bench step (pending key model_validation)
+   * - D13
+     - The model's noise leaves the buffer, the adaptive loop and the pass device out.
+     - Add them or say so.
+     - model and bench step (pending key model_validation)
+   * - D14
+     - Hard points without an operating point on the extracted core, and in an integrator's
+       deck.
+     - Step into hard points, stab and step in the crossings, an op bench.
+     - model and bench step (pending key bench_repairs); in this step ngspice's Newton limit
+       was raised for every run (doc/failures.rst, "Fresh operating points at -20 C")
+   * - D15
+     - 3.66 uA of quiescent current against the 3.0 uA target.
+     - XMT at about 7 units and a doubled string.
+     - macro step (pending key iq_target)
+   * - D16
+     - VREF and TRIM0 to TRIM4 reach only gates and no antenna rule is run.
+     - The kit's antenna diode on each gate-only pin.
+     - macro step (pending key macro)
+   * - P1
+     - With VOUT shorted the adaptive loop latches, so a limit that pulls VG up would have to
+       source 300 to 500 uA and would ring.
+     - The limit diverts current from the sense node through its own sense unit, so the tail
+       is starved.
+     - row ilim_pm_deg (ilim_loop bench, VOUT shorted, broken inside the limit), rows
+       ilim_ripple_pct and recover_us
+   * - P2
+     - A 25 uA bound at 10 mA lies below the regulator's own 73 uA there.
+     - 25 uA at 10 uA load, and at 10 mA the rise over the 1.5 V point.
+     - rows iq_dropout and iq_dropout_rise
+   * - P3
+     - A cascode bias sourced into the sense node is amplified into the tail, 75 nA costing about
+       0.54 uA.
+     - A 20 nA bias, with XMT cut from ten units to nine.
+     - row iq (iq bench, at most the 3.66 uA of the previous design at tt)
+   * - P4
+     - A stability break at SENSE hides the adaptive loop's margin.
+     - The regulator lists the drawn core and divider as leaves, with the break at the straps.
+     - macro step (pending key macro)
+   * - P5
+     - CI time: step 4 adds 250 to 350 CPU s.
+     - A CPU table before each step lands.
+     - the CPU table by bench in doc/records.rst, from the .ci/run of this step

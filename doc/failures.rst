@@ -172,8 +172,47 @@ XMP is in triode: up to 104 uA at 10 uA load (near VIN = 1.15 V) and 162 uA at 1
   transient with ramped supplies brought 16 of 40 trim sweeps at fast_hot to a second solution
   near 0 V. A cascode node that carries no current while the loop starts is the likely cause,
   but it was not shown. The change was taken out of the cell and the drawn core.
-- Open: a third attempt needs the cascode's bias to be defined while the copy carries no
-  current, and a start-up check of that state at every corner and seed.
+- Attempt 3: the same cascode, with an always-on bias that defines its node at zero copy
+  current. XNB (a tenth of XMB) feeds the diode XPB, and XPA sources 20 nA into XM9B's drain.
+  The bias reaches the tail doubled by XM10 and amplified by the OTA, so XMT went from ten units
+  to nine. The limit's own sense unit has the same cascode and a 10 nA bias. At tt (schematic)
+  the quiescent current is 3.64 uA, the worst input current beyond the load over 1.5 to 1.1 V is
+  17.9 uA at 10 uA, and the dropout is 127 mV. Every trim and stab draw at the three corners
+  found its operating point once ngspice's Newton limit was raised (see "Fresh operating points
+  at -20 C"). The "second solution near 0 V" of attempt 2 was not a state of the circuit. It came
+  from the ramped transient fallback, which left the bench's current sources short of their value
+  (see "Ramped transient operating point").
+
+Ramped transient operating point
+--------------------------------
+
+To rescue draws without an operating point, the fallback transient was given a 200 us source
+ramp (optran's last value). At slow_cold sample 17 of the trim bench the run then reported an
+operating point with IBIAS at 0.554 V, where XMB carries 10.7 nA instead of 106 nA, and later
+sweep points that regulated to 0 V with VIN read back as 1.8 V at a 2.0 V point. ngspice 45 had
+left the independent sources at a fraction of their value after the ramp and reported the
+transient as a success. The same run without the ramp gives IBIAS at 0.629 V and the
+current limit off. Every bench went back to an unramped 2 ms fallback, and
+kaylo.measure.check_operating_points now refuses a deck whose optran ramps its sources
+(tests/test_measure.py).
+
+Fresh operating points at -20 C
+-------------------------------
+
+With the cascode and the limit in the core, four of 120 trim draws (tt sample 15, slow_cold
+sample 34 and two at fast_hot) found no operating point at the first point of the -20 C sweep.
+Newton iteration, gmin stepping, source stepping and the 2 ms transient all failed, the last
+with the time step too small on a node of the divider string. The same point converges by gmin
+stepping when Newton iteration may take 1000 steps before ngspice gives up on it (itl1, default
+100). Both configurations now set itl1=1000 for every run.
+
+Current limit sweep folds back at slow_cold
+-------------------------------------------
+
+The first ilim post required the output current to rise at every point of the load sweep up to
+the 10 % fall. At slow_cold the limit folds back at the fall itself, so the last point before
+it is lower than the one before, and the post refused a valid sweep. The rise is now required
+up to the point before the fall (tests/test_ilim_post.py holds a folded sweep).
 
 Drawn core against the kit's rules
 ----------------------------------

@@ -348,14 +348,15 @@ def spice_number(text):
 
 
 def transient_op_length(deck_text):
-    """Time that the transient operating point of a deck's optran command runs after its source
-    ramp, or None."""
+    """Run time of the transient operating point that a deck's optran command sets, or None."""
     for line in deck_text.splitlines():
         fields = line.split()
         if fields and fields[0].lower() == "optran":
             if len(fields) != 7:
                 raise MeasureError(f"optran needs six values: {line.strip()!r}")
-            return spice_number(fields[5]) - spice_number(fields[6])
+            if spice_number(fields[6]) != 0:
+                raise MeasureError(f"optran ramps its sources, which ngspice 45 can leave short of their value: {line.strip()!r}")
+            return spice_number(fields[5])
     return None
 
 

@@ -466,15 +466,19 @@ def deck(tmp_path, optran):
     return path
 
 
-@pytest.mark.parametrize("optran", ["", "optran 1 1 1 100n 10u 0", "optran 1 1 1 1u 999u 0", "optran 1 1 1 1u 2m 1.5m"])
+@pytest.mark.parametrize("optran", ["", "optran 1 1 1 100n 10u 0", "optran 1 1 1 1u 999u 0"])
 def test_short_transient_fallback_is_refused(optran, tmp_path):
     with pytest.raises(measure.MeasureError, match="shorter than 1 ms"):
         measure.check_operating_points(CASES / "ngspice_transient_op.log", deck(tmp_path, optran))
 
 
-@pytest.mark.parametrize("optran", ["optran 1 1 1 1u 2m 0", "optran 1 1 1 1u 2m 200u"])
-def test_long_transient_fallback_is_accepted(optran, tmp_path):
-    measure.check_operating_points(CASES / "ngspice_transient_op.log", deck(tmp_path, optran))
+def test_long_transient_fallback_is_accepted(tmp_path):
+    measure.check_operating_points(CASES / "ngspice_transient_op.log", deck(tmp_path, "optran 1 1 1 1u 2m 0"))
+
+
+def test_ramped_transient_fallback_is_refused(tmp_path):
+    with pytest.raises(measure.MeasureError, match="ramps its sources"):
+        measure.check_operating_points(CASES / "ngspice_transient_op.log", deck(tmp_path, "optran 1 1 1 1u 2m 200u"))
 
 
 def test_failed_transient_is_refused(tmp_path):
