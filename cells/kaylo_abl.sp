@@ -3,6 +3,7 @@
 * it carries 1.16, 1.07 and 1.04 of XMP's current over 1000 at 10 uA, 1 mA and 10 mA (tt,
 * buffer_dc bench). A model of the adaptive tail must take I(ADAPT) as simulated.
 XM9B SENSE VG VIN VIN sg13_hv_pmos w=2.1u l=0.4u ng=1     ; one unit of XMP in kaylo_buffer
+XM9OFF SENSE VIN VIN VIN sg13_hv_pmos w=2.1u l=0.4u ng=1  ; off unit beside XM9B in the pass strip
 XM8B SENSE SENSE GND GND sg13_hv_nmos w=40u l=1u ng=10    ; 4u/1u fingers shared with XM10S and XM10F, so XM10's vdss is 107 mV at 10 mA at ss and -20 C, 87 mV below TAIL
 
 * SLOW AND FAST PATHS, A = 2 IN ALL

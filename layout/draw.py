@@ -70,10 +70,21 @@ class Unit:
     w: float = 0.0          # finger width
     l: float = 0.0
     ng: int = 1
+    fingers: tuple = ()     # gate and right-hand net of each finger of a strip, s on the left
+
+    def stripe_nets(self):
+        if self.fingers:
+            return [self.s] + [net for _, net in self.fingers]
+        return [self.s if k % 2 == 0 else self.d for k in range(self.ng + 1)]
+
+    def gate_nets(self):
+        if self.fingers:
+            return [gate for gate, _ in self.fingers]
+        return [self.g] * self.ng
 
     @property
     def dummy(self):
-        return self.kind in ("nmos", "pmos") and self.s == self.d == self.g
+        return self.kind in ("nmos", "pmos") and len(set(self.stripe_nets() + self.gate_nets())) == 1
 
     @property
     def tap(self):
@@ -89,7 +100,7 @@ class Unit:
         if self.tap:
             return [(self.s, TAP_WIDTH / 2)]
         pitch = CONTACT_ROW + self.l
-        return [(self.s if k % 2 == 0 else self.d, STRIPE_OFFSET + k * pitch) for k in range(self.ng + 1)]
+        return [(net, STRIPE_OFFSET + k * pitch) for k, net in enumerate(self.stripe_nets())]
 
     def gate_centres(self):
         pitch = CONTACT_ROW + self.l
@@ -102,6 +113,12 @@ def nmos(s, d, g, w, l, ng=1):
 
 def pmos(s, d, g, w, l, ng=1):
     return Unit("pmos", s, d, g, w, l, ng)
+
+
+def strip(kind, first, fingers, w, l):
+    """One diffusion whose fingers each have their own gate, first being the leftmost stripe."""
+    fingers = tuple(fingers)
+    return Unit(kind, s=first, w=w, l=l, ng=len(fingers), fingers=fingers)
 
 
 def unit_positions(units, gap=0.3, tap_gap=0.8):
@@ -130,6 +147,8 @@ class Canvas:
         self.spine_reach = {}   # net: [y low, y high] that its spine must cover
         self.tracks = []        # net and box of every Metal2 track
         self.spine_cuts = {}    # net: heights of its Via2 cuts
+        self.gate_y = {}        # net: height of its gate track in the last row drawn
+        self.sd_y = {}          # net: height of its source-drain track in the last row drawn
 
     # PRIMITIVES
     def layer(self, name):
@@ -275,27 +294,75 @@ class Canvas:
         for (net, yt), (low, high) in spans.items():
             self.track(net, yt, low - PAD / 2, high + PAD / 2, widths.get(yt, TRACK), spine=net not in local)
 
+        self.gate_y, self.sd_y = gate_y, sd_y
         return right, active, top, placed
 
     def gate(self, unit, x, active, gate_y, touch):
         centres = [x + c for c in unit.gate_centres()]
-        first = x + POLY_OFFSET
-        last = x + POLY_OFFSET + (unit.ng - 1) * (CONTACT_ROW + unit.l) + unit.l
-        self.box("poly", first, active - 0.58, last, active - 0.18)
-        for xc in centres:
-            self.box("cont", xc - 0.08, active - 0.46, xc + 0.08, active - 0.30)
+
         # dummy gate, source and drain tied under the row
         if unit.dummy:
+            self.box("poly", centres[0] - unit.l / 2, active - 0.58, centres[-1] + unit.l / 2, active - 0.18)
+            for xc in centres:
+                self.box("cont", xc - 0.08, active - 0.46, xc + 0.08, active - 0.30)
             self.box("metal1", x + 0.07, active - 0.51, x + unit.width() - 0.07, active - 0.25)
             for _, offset in unit.stripes():
                 self.box("metal1", x + offset - 0.08, active - 0.51, x + offset + 0.08, active + 0.3)
             return
-        self.box("metal1", centres[0] - 0.13, active - 0.51, centres[-1] + 0.13, active - 0.25)
-        xc = centres[len(centres) // 2]
-        yt = gate_y[unit.g]
-        self.box("metal1", xc - 0.13, yt - PAD / 2, xc + 0.13, active - 0.4)
-        self.via(xc, yt, 0, 1)
-        touch(unit.g, yt, xc)
+
+        # fingers that share a gate net share a poly bar and one stub down to its track
+        groups = []
+        for xc, net in zip(centres, unit.gate_nets()):
+            if groups and groups[-1][0] == net:
+                groups[-1][1].append(xc)
+            else:
+                groups.append((net, [xc]))
+        for net, group in groups:
+            self.box("poly", group[0] - unit.l / 2, active - 0.58, group[-1] + unit.l / 2, active - 0.18)
+            for xc in group:
+                self.box("cont", xc - 0.08, active - 0.46, xc + 0.08, active - 0.30)
+            self.box("metal1", group[0] - 0.13, active - 0.51, group[-1] + 0.13, active - 0.25)
+            xc = group[len(group) // 2]
+            yt = gate_y[net]
+            self.box("metal1", xc - 0.13, yt - PAD / 2, xc + 0.13, active - 0.4)
+            self.via(xc, yt, 0, 1)
+            touch(net, yt, xc)
+
+    # TIES
+    def tie(self, kind, x1, y1, x2, y2):
+        """A substrate (p) or well (n) tie drawn from layers, contacted along its length.
+
+        A well tie gets its own n-well, 0.62 um around it (NW.e1).
+        """
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.box("activ", x1, y1, x2, y2)
+        if kind == "ptap":
+            self.box("psd", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+        else:
+            self.box("nwell", x1 - 0.62, y1 - 0.62, x2 + 0.62, y2 + 0.62)
+        size, space, margin = 0.16, 0.2, 0.1
+        count_x = max(1, int((x2 - x1 - 2 * margin + space) // (size + space) + 1e-9))
+        count_y = max(1, int((y2 - y1 - 2 * margin + space) // (size + space) + 1e-9))
+        span_x = count_x * size + (count_x - 1) * space
+        span_y = count_y * size + (count_y - 1) * space
+        left = (x1 + x2 - span_x) / 2
+        bottom = (y1 + y2 - span_y) / 2
+        for i in range(count_x):
+            for j in range(count_y):
+                x = left + i * (size + space)
+                y = bottom + j * (size + space)
+                self.box("cont", x, y, x + size, y + size)
+        self.box("metal1", x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
+
+    def ring(self, kind, x1, y1, x2, y2, width):
+        """Four ties whose outer edges are the box given."""
+        self.tie(kind, x1, y1, x2, y1 + width)
+        self.tie(kind, x1, y2 - width, x2, y2)
+        self.tie(kind, x1, y1 + width, x1 + width, y2 - width)
+        self.tie(kind, x2 - width, y1 + width, x2, y2 - width)
+        for x in (x1, x2 - width):
+            self.box("metal1", x + 0.05, y1 + 0.05, x + width - 0.05, y2 - 0.05)
 
     def write(self, path):
         path = Path(path)

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import Canvas, Unit, nmos, pmos, row_width, snap  # noqa: E402
+from draw import PAD, Canvas, Unit, nmos, pmos, row_width, snap, strip  # noqa: E402
 
 OUTPUT = "build/layout/kaylo_core.gds"
 
@@ -12,7 +12,7 @@ PASS_W, PASS_L = 2.1, 0.4           # one unit of XMP, XMB and XM9B
 PASS_ROWS = 20
 PASS_SEGMENT = 25                   # fingers between two well taps
 PAIR_W, PAIR_L = 4.0, 0.5           # finger of XM1A..XM2B
-MIRROR_W, MIRROR_L = 4.0, 2.0       # finger of XM4A..XM6B, two to a unit
+MIRROR_W, MIRROR_L = 4.0, 2.0       # finger of XM4A..XM6B, two to a unit of the schematic
 SINK_W, SINK_L = 6.0, 3.0           # finger of XM7A and XM7B
 BIAS_W, BIAS_L = 4.0, 4.0           # finger of XMB (OTA) and XMT
 ABL_W, ABL_L = 4.0, 1.0             # finger of XM8B, XM10S and XM10F
@@ -75,40 +75,131 @@ def ndummy(w, l, ng):
 
 
 # PASS DEVICE ARRAY
+# Fingers of the centre strip other than Mp, from left to right: name, gate, source, drain. Each
+# starts on a VIN stripe or on the drain of the one before it, and an off unit (gate at VIN) is put
+# in wherever the stripe on its left is another net.
+CENTRE_FINGERS = [
+    ("XMB", "VG", "VIN", "VG"),
+    ("XM9B", "VG", "VIN", "SENSE"),
+]
+CENTRE_NEIGHBOURS = 6               # Mp fingers on each side of them
+SPARE_FINGERS = 15                  # room kept inside the rings for the centre strip to grow
+TIE_WIDTH = 0.6                     # rings and tap strips
+WELL_SPACE = 0.62                   # NW.e1 and NW.f1
+
+
+def mp_fingers(first, count):
+    """Gate and right-hand net of count Mp fingers whose leftmost stripe is first."""
+    fingers = []
+    net = first
+    for _ in range(count):
+        net = "VOUT" if net == "VIN" else "VIN"
+        fingers.append(("VG", net))
+    return fingers
+
+
+def centre_strip():
+    fingers = mp_fingers("VIN", CENTRE_NEIGHBOURS)
+    net = fingers[-1][1]
+    for _, gate, source, drain in CENTRE_FINGERS:
+        if net != source:
+            fingers.append(("VIN", source))
+        fingers.append((gate, drain))
+        net = drain
+    if net != "VIN":
+        fingers.append(("VIN", "VIN"))
+    fingers += mp_fingers("VIN", CENTRE_NEIGHBOURS)
+    return strip("pmos", "VIN", fingers, PASS_W, PASS_L)
+
+
 def pass_row(kind):
     edge = pdummy(PASS_W, PASS_L, 2)
     if kind == "dummy":
         segment = pdummy(PASS_W, PASS_L, PASS_SEGMENT)
-    else:
+        return [edge, segment, ntap(PASS_W), segment, edge, ntap(PASS_W)]
+    if kind == "pass":
         segment = pmos("VIN", "VOUT", "VG", PASS_W, PASS_L, PASS_SEGMENT)
-    middle = [ntap(PASS_W)]
-    if kind == "centre":
-        # Mb and M9b sit in the middle of the array, in the same orientation as Mp.
-        middle = [ntap(PASS_W), pdummy(PASS_W, PASS_L, 1),
-                  pmos("VIN", "VG", "VG", PASS_W, PASS_L, 1), pdummy(PASS_W, PASS_L, 1),
-                  pmos("VIN", "SENSE", "VG", PASS_W, PASS_L, 1), pdummy(PASS_W, PASS_L, 1), ntap(PASS_W)]
-    return [ntap(PASS_W), edge, segment] + middle + [segment, edge, ntap(PASS_W)]
+        return [edge, segment, ntap(PASS_W), segment, edge, ntap(PASS_W)]
+    # The centre row keeps 50 Mp fingers, split around a strip in the middle of the array that
+    # holds Mb and M9b between Mp fingers, so that their diffusion ends match Mp's.
+    side = pmos("VIN", "VOUT", "VG", PASS_W, PASS_L, PASS_SEGMENT - CENTRE_NEIGHBOURS)
+    return [edge, side, ntap(PASS_W), centre_strip(), ntap(PASS_W), side, edge, ntap(PASS_W)]
 
 
 PASS_KINDS = ["dummy"] + ["pass"] * (PASS_ROWS // 2) + ["centre"] + ["pass"] * (PASS_ROWS // 2 - 1) + ["dummy"]
 
 
+def pass_rows_width():
+    spare = SPARE_FINGERS * (PASS_L + 0.38)
+    return max(row_width(pass_row("pass")), row_width(pass_row("centre")) + spare)
+
+
 def draw_pass_array(canvas, x0, y0):
+    """Rows from (x0, y0) inside a VIN well ring and a GND ring.
+
+    Returns the GND ring's outer box, the rows' right end and top, and the heights of each row's
+    VIN and VOUT tracks.
+    """
+    width = pass_rows_width()
+    right = x0 + width
+    well_left = x0 - 0.8 - TIE_WIDTH
+    well_right = right + 0.8 + TIE_WIDTH
+    ground_left = well_left - 2 * WELL_SPACE - TIE_WIDTH
+    ground_right = well_right + 2 * WELL_SPACE + TIE_WIDTH
+    ground_bottom = y0 - 0.8 - TIE_WIDTH - 2 * WELL_SPACE - TIE_WIDTH
+
     y = y0
     power_tracks = []
-    right = x0
-    for kind in PASS_KINDS:
-        gate = [] if kind == "dummy" else ["VG"]
+    gaps = []
+    rows_right = x0
+    for index, kind in enumerate(PASS_KINDS):
+        if index == len(PASS_KINDS) - 1:
+            y += 0.8                # keeps the top row's well clear of the last tap strip
+        gate = {"dummy": [], "pass": ["VG"], "centre": ["VG", "VIN"]}[kind]
         tracks = [("VIN", POWER), ("VOUT", POWER)]
         if kind == "centre":
             tracks += [("VG", 0.36), ("SENSE", 0.36)]
         row_right, active, top, _ = canvas.row(x0, y, pass_row(kind), gate, tracks, local=("VIN", "VOUT"))
-        right = max(right, row_right)
-        first = active + PASS_W + 0.5
-        power_tracks.append((first + POWER / 2, first + POWER + 0.6 + POWER / 2))
-        canvas.box("nwell", x0 - 0.8, active - 0.8, row_right + 0.8, active + PASS_W + 0.8)
+        rows_right = max(rows_right, row_right)
+        power_tracks.append((canvas.sd_y["VIN"], canvas.sd_y["VOUT"]))
+
+        # The row's VIN track runs out to the well ring on both sides, and so does a VIN gate track.
+        yt = canvas.sd_y["VIN"]
+        canvas.track("VIN", yt, well_left, well_right, POWER, spine=False)
+        for x in (well_left, well_right - TIE_WIDTH):
+            canvas.stack(x + 0.05, yt - 0.5, x + TIE_WIDTH - 0.05, yt + 0.5, 0, 1)
+        if "VIN" in canvas.gate_y:
+            yt = canvas.gate_y["VIN"]
+            canvas.track("VIN", yt, well_left + TIE_WIDTH / 2, well_right - TIE_WIDTH / 2, spine=False)
+            canvas.via(well_left + TIE_WIDTH / 2, yt, 0, 1)
+            canvas.via(well_right - TIE_WIDTH / 2, yt, 0, 1)
+
+        # n-well from ring to ring, up to the ring over the top row and down to the one below the first
+        low = active - 0.8 if index else y0 - 0.8
+        high = active + PASS_W + 0.8 if index < len(PASS_KINDS) - 1 else top + WELL_SPACE
+        canvas.box("nwell", well_left, low, well_right, high)
+        if index < len(PASS_KINDS) - 1:
+            gaps.append(top + ROW_GAP / 2)
         y = top + ROW_GAP
-    return right, y, power_tracks
+    top = y - ROW_GAP
+
+    # RINGS
+    canvas.ring("ntap", well_left, y0 - 0.8 - TIE_WIDTH, well_right, top + TIE_WIDTH, TIE_WIDTH)
+    ground_top = top + TIE_WIDTH + 2 * WELL_SPACE + TIE_WIDTH
+    canvas.ring("ptap", ground_left, ground_bottom, ground_right, ground_top, TIE_WIDTH)
+
+    # TAP STRIPS IN THE WELL GAPS
+    # Metal2 jumpers take each strip over the well ring to the GND ring on both sides.
+    strip_left = well_left + TIE_WIDTH + 2 * WELL_SPACE
+    strip_right = well_right - TIE_WIDTH - 2 * WELL_SPACE
+    for yc in gaps:
+        canvas.tie("ptap", strip_left, yc - 0.18, strip_right, yc + 0.18)
+        for inner, outer in ((strip_left + 0.25, ground_left + TIE_WIDTH / 2),
+                             (strip_right - 0.25, ground_right - TIE_WIDTH / 2)):
+            canvas.track("GND", yc, inner, outer, PAD, spine=False)
+            canvas.via(inner, yc, 0, 1)
+            canvas.via(outer, yc, 0, 1)
+    return (ground_left, ground_bottom, ground_right, ground_top), rows_right, top, power_tracks
 
 
 # OTA
@@ -134,22 +225,27 @@ MIRROR_NETS = {  # drain, gate
     "4a": ("D4", "D4"), "4b": ("VA1", "D4"), "5a": ("D5", "D5"), "5b": ("VA2", "D5"),
     "4c": ("VA1", "VA1"), "5c": ("VA2", "VA2"), "6a": ("G7", "VA1"), "6b": ("OUT", "VA2"),
 }
-MIRROR_TOP = ["6a", "6b", "4b", "6a", "6b", "4a", "4c", "5b", "6b", "6a", "4b", "6b", "6a"]
+# Upper row of single fingers. Its right half is the left half turned about the middle with the 4
+# and 5 sides exchanged, and the lower row is the upper one reversed, so each device has one finger
+# in each row at mirrored places and every diode shares its centroid with its outputs.
+MIRROR_LEFT = ["6a", "6b", "4b", "6a", "6b", "5b", "6a", "6b", "4b", "6a", "6b", "4c", "4a"]
+MIRROR_TAPS = (9, 17)               # well taps before these fingers
+
+
+def mirror_top():
+    swap = {"4": "5", "5": "4", "6": "6"}
+    return MIRROR_LEFT + [swap[name[0]] + name[1] for name in reversed(MIRROR_LEFT)]
 
 
 def mirror_rows():
-    # The lower row is the upper one turned about the array's centre with the 4 and 5 sides
-    # exchanged, so each crossed pair and M6a against M6b share a centroid.
-    swap = {"4": "5", "5": "4", "6": "6"}
-    bottom = [swap[name[0]] + name[1] for name in reversed(MIRROR_TOP)]
     rows = []
-    for order in (bottom, MIRROR_TOP):
+    for order in (list(reversed(mirror_top())), mirror_top()):
         units = [ntap(MIRROR_W), pdummy(MIRROR_W, MIRROR_L, 1)]
         for index, name in enumerate(order):
-            if index in (4, 9):
+            if index in MIRROR_TAPS:
                 units.append(ntap(MIRROR_W))
             drain, gate = MIRROR_NETS[name]
-            units.append(pmos("VIN", drain, gate, MIRROR_W, MIRROR_L, 2))
+            units.append(pmos("VIN", drain, gate, MIRROR_W, MIRROR_L, 1))
         units += [pdummy(MIRROR_W, MIRROR_L, 1), ntap(MIRROR_W)]
         rows.append(units)
     return rows
@@ -188,25 +284,44 @@ def abl_row():
 
 def draw_analog(canvas, x0, y0):
     stack = [
-        (abl_row(), ["SENSE", "FILTER"], ["GND", "SENSE", "ADAPT"], False),
-        (bias_row(), ["IBIAS"], ["GND", "TAIL", "IBIAS"], False),
-        (bias_row(), ["IBIAS"], ["GND", "TAIL", "IBIAS"], False),
-        (sink_row(), ["G7"], ["GND", "G7", "OUT"], False),
+        (abl_row(), ["SENSE", "FILTER"], ["GND", "SENSE", "ADAPT"], ""),
+        (bias_row(), ["IBIAS"], ["GND", "TAIL", "IBIAS"], ""),
+        (bias_row(), ["IBIAS"], ["GND", "TAIL", "IBIAS"], ""),
+        (sink_row(), ["G7"], ["GND", "G7", "OUT"], ""),
     ]
     for units in pair_rows():
-        stack.append((units, ["INP", "INN"], ["GND", "TAIL", "VA1", "VA2", "D4", "D5"], False))
+        stack.append((units, ["INP", "INN"], ["GND", "TAIL", "VA1", "VA2", "D4", "D5"], "ring"))
     for units in mirror_rows():
-        stack.append((units, ["D4", "D5", "VA1", "VA2"], ["VIN", "D4", "D5", "VA1", "VA2", "G7", "OUT"], True))
+        stack.append((units, ["D4", "D5", "VA1", "VA2"], ["VIN", "D4", "D5", "VA1", "VA2", "G7", "OUT"], "well"))
 
     y = y0
     right = x0
-    for units, gate, tracks, well in stack:
+    ring_bottom = ring_right = None
+    grounds = []
+    for index, (units, gate, tracks, kind) in enumerate(stack):
+        if kind == "ring" and ring_bottom is None:
+            ring_bottom = y - ROW_GAP + 0.1
+            y = ring_bottom + TIE_WIDTH + 0.1
         row_right, active, top, _ = canvas.row(x0, y, units, gate, [(net, 0.36) for net in tracks])
         right = max(right, row_right)
         w = max(unit.w for unit in units)
-        if well:
+        if kind == "well":
             canvas.box("nwell", x0 - 0.8, active - 0.8, row_right + 0.8, active + w + 0.8)
-        y = top + (2.0 if well else ROW_GAP)
+        y = top + (2.0 if kind == "well" else ROW_GAP)
+        if kind != "ring":
+            continue
+
+        # GND RING AROUND THE INPUT PAIR
+        # Each pair row's GND track crosses the ring's left side and ties it to the spine.
+        ring_right = max(ring_right or row_right, row_right)
+        grounds.append(canvas.sd_y["GND"])
+        if index + 1 == len(stack) or stack[index + 1][3] != "ring":
+            ring_top = top + 0.1 + TIE_WIDTH
+            left = x0 - 0.8 - TIE_WIDTH
+            canvas.ring("ptap", left, ring_bottom, ring_right + 0.8 + TIE_WIDTH, ring_top, TIE_WIDTH)
+            for yt in grounds:
+                canvas.via(left + TIE_WIDTH / 2, yt, 0, 1)
+            y = ring_top + 0.1
     return right, y
 
 
@@ -242,23 +357,26 @@ def draw_resistor(canvas, x, y, params, strips, top_net, bottom_net):
 def build():
     canvas = Canvas("kaylo_core")
 
-    pass_x = RING + 2.0
-    floor = RING + 3.0
+    # The array's GND ring abuts the core's tie ring on the left and at the bottom.
+    rings = 0.8 + 2 * TIE_WIDTH + 2 * WELL_SPACE
+    pass_x = floor = RING + rings
     spine_width = len(SPINE_NETS) * SPINE_PITCH
 
-    spine_x0 = pass_x + max(row_width(pass_row(kind)) for kind in PASS_KINDS) + 2.0
+    spine_x0 = pass_x + pass_rows_width() + rings + 1.0
     canvas.spines = {net: spine_x0 + (index + 0.5) * SPINE_PITCH for index, net in enumerate(SPINE_NETS)}
-    analog_x = spine_x0 + spine_width + 2.0
+    analog_x = spine_x0 + spine_width + 1.5
 
-    pass_right, pass_top, power_tracks = draw_pass_array(canvas, pass_x, floor)
-    analog_right, analog_top = draw_analog(canvas, analog_x, floor)
+    array, pass_right, pass_top, power_tracks = draw_pass_array(canvas, pass_x, floor)
+    canvas.box("metal1", 0.1, 0.1, RING + TIE_WIDTH - 0.05, array[3] - 0.05)
+    canvas.box("metal1", 0.1, 0.1, array[2] - 0.05, RING + TIE_WIDTH - 0.05)
+    analog_right, analog_top = draw_analog(canvas, analog_x, RING + 3.0)
     res_x = analog_x + 2.0
     rg_top = draw_resistor(canvas, res_x, analog_top + 1.0, RG, RG_STRIPS, "VIN", "VG")
     rf_top = draw_resistor(canvas, res_x, rg_top + 1.0, RF, RF_STRIPS, "SENSE", "FILTER")
     res_right = res_x + float(RF["l"].rstrip("u")) + 0.41
 
     width = max(res_right, analog_right) + 2.0 + RING
-    height = max(pass_top, rf_top) + 1.0 + RING
+    height = max(array[3], rf_top) + 1.0 + RING
 
     # POWER STRAPS
     # Two VOUT and two VIN straps on TopMetal1 take each row's tracks up to a VIN bar at the foot
@@ -266,7 +384,8 @@ def build():
     # half of the 15 mA. The bars stay under 30 um, beyond which TopMetal2 needs slits.
     strap = 8.0
     column = pass_right - pass_x
-    straps = [("VOUT" if k % 2 == 0 else "VIN", pass_x + column * (2 * k + 1) / 8 - strap / 2) for k in range(4)]
+    straps = [("VOUT" if k % 2 == 0 else "VIN", round(pass_x + column * (2 * k + 1) / 8 - strap / 2, 2))
+              for k in range(4)]
     for vin_y, vout_y in power_tracks:
         for net, x in straps:
             y = vin_y if net == "VIN" else vout_y

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 import kaylo_core as core  # noqa: E402
-from draw import Canvas, Unit, nmos, pmos  # noqa: E402
+from draw import Canvas, Unit, nmos, pmos, strip  # noqa: E402
 
 
 def shapes(cell, layer):
@@ -89,17 +89,15 @@ def test_input_pair_shares_one_centroid():
         assert centroid(found, [device]) == pytest.approx(centre, abs=0.01)
 
 
-def test_mirror_pairs_share_a_centroid():
+def test_each_mirror_shares_one_centroid():
     tracks = ["VIN", "D4", "D5", "VA1", "VA2", "G7", "OUT"]
     found = placed([(units, ["D4", "D5", "VA1", "VA2"], tracks) for units in core.mirror_rows()])
     names = core.MIRROR_NETS
     centre = centroid(found, list(names.values()))
-    assert centroid(found, [names["6a"]]) == pytest.approx(centre, abs=0.01)
-    assert centroid(found, [names["6b"]]) == pytest.approx(centre, abs=0.01)
-    for suffix in "abc":
-        assert centroid(found, [names["4" + suffix], names["5" + suffix]]) == pytest.approx(centre, abs=0.01)
+    for nets in names.values():
+        assert centroid(found, [nets]) == pytest.approx(centre, abs=0.001)
     counts = {name: sum(key == nets for key, _, _, _ in found) for name, nets in names.items()}
-    assert counts == {"4a": 1, "4b": 3, "5a": 1, "5b": 3, "4c": 1, "5c": 1, "6a": 8, "6b": 8}
+    assert counts == {"4a": 2, "4b": 6, "5a": 2, "5b": 6, "4c": 2, "5c": 2, "6a": 16, "6b": 16}
 
 
 def test_abl_centroids_together():
@@ -125,14 +123,43 @@ def test_symmetric_order(counts):
         assert abs(sum(positions) / count - middle) <= 1 / count + 1e-9
 
 
-def test_pass_array_holds_1000_units_with_mb_and_m9b_near_its_centre():
-    units = [unit for kind in ["pass"] * (core.PASS_ROWS - 1) + ["centre"] for unit in core.pass_row(kind)]
-    assert sum(unit.ng for unit in units if unit.d == "VOUT") == 1000
-    centre = core.pass_row("centre")
-    singles = [index for index, unit in enumerate(centre) if unit.d in ("VG", "SENSE")]
-    assert len(singles) == 2
-    middle = (len(centre) - 1) / 2
-    assert all(abs(index - middle) <= 2 for index in singles)
+def fingers(unit):
+    """Gate and the nets left and right of it, for every finger of a MOS unit."""
+    nets = unit.stripe_nets()
+    return [(gate, nets[k], nets[k + 1]) for k, gate in enumerate(unit.gate_nets())]
+
+
+def test_pass_array_holds_1000_units():
+    rows = ["pass"] * (core.PASS_ROWS - 1) + ["centre"]
+    units = [unit for kind in rows for unit in core.pass_row(kind) if not unit.tap]
+    mp = [finger for unit in units for finger in fingers(unit)
+          if finger[0] == "VG" and {finger[1], finger[2]} == {"VIN", "VOUT"}]
+    assert len(mp) == 1000
+
+
+def test_mb_and_m9b_sit_inside_a_strip_of_the_array_centre():
+    row = core.pass_row("centre")
+    strips = [index for index, unit in enumerate(row) if unit.fingers]
+    assert strips == [(len(row) - 2) // 2]
+    strip = fingers(row[strips[0]])
+    # each has its source on the left and an Mp finger or an off unit (gate at VIN) on either side
+    for drain in ("VG", "SENSE"):
+        index = strip.index(("VG", "VIN", drain))
+        assert core.CENTRE_NEIGHBOURS <= index < len(strip) - core.CENTRE_NEIGHBOURS
+        assert strip[index + 1] == ("VIN", drain, "VIN")
+    assert strip[:core.CENTRE_NEIGHBOURS] == [("VG", "VIN", "VOUT"), ("VG", "VOUT", "VIN")] * (core.CENTRE_NEIGHBOURS // 2)
+    assert len([finger for finger in strip if finger[0] == "VIN"]) == 2
+
+
+def test_strip_draws_each_gate_apart():
+    canvas = Canvas("case")
+    unit = strip("pmos", "VIN", [("VG", "VOUT"), ("VG", "VIN"), ("VG", "X"), ("VIN", "VIN")], 2.1, 0.4)
+    canvas.row(0.0, 0.0, [unit], ["VG", "VIN"], [("VIN", 0.36), ("VOUT", 0.36), ("X", 0.36)])
+    bars = shapes(canvas.top, (5, 0))
+    # one poly bar under the three VG fingers and one under the last, apart from it
+    assert [round(right - left, 3) for left, right in bars] == [round(2 * 0.78 + unit.l, 3), unit.l]
+    assert [net for net, _ in unit.stripes()] == ["VIN", "VOUT", "VIN", "X", "VIN"]
+    assert not unit.dummy
 
 
 # THE CORE

@@ -1,0 +1,7 @@
+* two mirrors drawn by tests/test_centroids.py
+.subckt mirrors A B C D VIN
+XDA A A VIN VIN sg13_hv_pmos w=2.1u l=0.4u ng=1 m=2   ; diode
+XOA B A VIN VIN sg13_hv_pmos w=2.1u l=0.4u ng=1 m=2   ; its output
+XDC C C VIN VIN sg13_hv_pmos w=2.1u l=0.4u ng=1 m=2
+XOC D C VIN VIN sg13_hv_pmos w=2.1u l=0.4u ng=1 m=2
+.ends mirrors
