@@ -1,5 +1,6 @@
 .subckt kaylo_abl VG TAIL SENSE CASC BIASP VOUT IBIAS VIN GND
 XM9B DRAIN VG VIN VIN sg13_hv_pmos w=2.1u l=0.4u ng=1     ; one unit of XMP in kaylo_buffer
+XM9OFF DRAIN VIN VIN VIN sg13_hv_pmos w=2.1u l=0.4u ng=1  ; off unit at the outer end of XMC in the pass strip
 
 * SENSE DRAIN HELD AT VOUT
 * Below 1.5 V XMP drops into triode while a copy with its drain on the XM8B diode stays
@@ -7,6 +8,7 @@ XM9B DRAIN VG VIN VIN sg13_hv_pmos w=2.1u l=0.4u ng=1     ; one unit of XMP in k
 * instead, at the gate voltage of the XMD replica.
 XMC SENSE CASC DRAIN VIN sg13_hv_pmos w=21u l=0.4u ng=10  ; ten units, drain near VOUT up to 10 mA
 XMD CASC CASC VOUT VIN sg13_hv_pmos w=2.1u l=0.4u ng=1    ; one unit
+XMDOFF CASC VIN VIN VIN sg13_hv_pmos w=2.1u l=0.4u ng=1   ; off unit beside XMD in the pass strip
 XMN CASC IBIAS GND GND sg13_hv_nmos w=4u l=4u ng=1        ; half of XMB in kaylo_ota, 50 nA
 
 * ALWAYS-ON BIAS

@@ -3,6 +3,7 @@
 * OWN SENSE UNIT
 XMS DRAIN VG VIN VIN sg13_hv_pmos w=2.1u l=0.4u ng=1      ; one unit of XMP, 1:1000
 XMC LIM CASC DRAIN VIN sg13_hv_pmos w=21u l=0.4u ng=10    ; same cascode as XM9B's
+XMSOFF DRAIN VIN VIN VIN sg13_hv_pmos w=2.1u l=0.4u ng=1  ; off unit at the outer end of XMC in the pass strip
 XPA DRAIN BIASP VIN VIN sg13_hv_pmos w=1u l=8u ng=1       ; 10 nA
 
 * THRESHOLD

@@ -137,6 +137,27 @@ def row_width(units, gap=0.3, tap_gap=0.8):
     return unit_positions(units, gap, tap_gap)[1]
 
 
+def row_heights(y0, units, gate_nets, sd_tracks):
+    """Gate track heights, foot of the active, source-drain track heights and widths, and top of
+    a row drawn from y0."""
+    w = max(unit.w for unit in units if not unit.tap)
+    gate_y = {}
+    y = y0 + 0.3
+    for net in gate_nets:
+        gate_y[net] = y + TRACK / 2
+        y += TRACK + TRACK_SPACE
+    active = y + 0.5
+    sd_y = {}
+    widths = {}
+    y = active + w + 0.5
+    for net, width in sd_tracks:
+        sd_y[net] = y + width / 2
+        widths[sd_y[net]] = width
+        y += width + max(TRACK_SPACE, 0.6 if width > 0.39 else 0)
+    top = y - TRACK_SPACE + 0.3
+    return gate_y, active, sd_y, widths, top
+
+
 class Canvas:
     def __init__(self, name):
         self.layout = db.Layout()
@@ -249,21 +270,7 @@ class Canvas:
         sd_tracks lists (net, width) from the active upward, and nets in local keep to their own
         tracks. Returns the right edge, the foot of the active, the top and the placed units.
         """
-        w = max(unit.w for unit in units if not unit.tap)
-        gate_y = {}
-        y = y0 + 0.3
-        for net in gate_nets:
-            gate_y[net] = y + TRACK / 2
-            y += TRACK + TRACK_SPACE
-        active = y + 0.5
-        sd_y = {}
-        widths = {}
-        y = active + w + 0.5
-        for net, width in sd_tracks:
-            sd_y[net] = y + width / 2
-            widths[sd_y[net]] = width
-            y += width + max(TRACK_SPACE, 0.6 if width > 0.39 else 0)
-        top = y - TRACK_SPACE + 0.3
+        gate_y, active, sd_y, widths, top = row_heights(y0, units, gate_nets, sd_tracks)
 
         spans = {}
 

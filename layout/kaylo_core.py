@@ -3,21 +3,31 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import PAD, Canvas, Unit, nmos, pmos, row_width, snap, strip  # noqa: E402
+from draw import PAD, Canvas, Unit, nmos, pmos, row_heights, row_width, snap, strip  # noqa: E402
 
 OUTPUT = "build/layout/kaylo_core.gds"
 
-# DEVICE SIZES (cells/kaylo_ota.sp, kaylo_abl.sp, kaylo_buffer.sp)
-PASS_W, PASS_L = 2.1, 0.4           # one unit of XMP, XMB and XM9B
-PASS_ROWS = 20
-PASS_SEGMENT = 25                   # fingers between two well taps
+# DEVICE SIZES (cells/kaylo_ota.sp, kaylo_abl.sp, kaylo_ilim.sp, kaylo_buffer.sp)
+PASS_W, PASS_L = 2.1, 0.4           # one unit of XMP, and every finger of the centre strip
+PASS_UNITS = 1000                   # XMP
+PASS_ROWS = 18                      # of 54 units, and the centre row holds the other 28
+PASS_SEGMENTS = 3
+PASS_SEGMENT = 18                   # fingers between two well taps
 PAIR_W, PAIR_L = 4.0, 0.5           # finger of XM1A..XM2B
 MIRROR_W, MIRROR_L = 4.0, 2.0       # finger of XM4A..XM6B, two to a unit of the schematic
 SINK_W, SINK_L = 6.0, 3.0           # finger of XM7A and XM7B
-BIAS_W, BIAS_L = 4.0, 4.0           # finger of XMB (OTA) and XMT
+BIAS_W, BIAS_L = 4.0, 4.0           # finger of XMB (OTA), XMT and XMN
 ABL_W, ABL_L = 4.0, 1.0             # finger of XM8B, XM10S and XM10F
-BIAS_FINGERS = {"T": 10, "B": 1}    # XMT and the OTA's XMB in each of two rows
+BIAS_FINGERS = {"T": 9, "B": 1, "N": 1}    # XMT, the OTA's XMB and XMN in the first bias row
 ABL_FINGERS = {"M": 10, "S": 17, "F": 3}   # XM8B, XM10S, XM10F
+LIMIT_W, LIMIT_L = 4.0, 1.0         # finger of XMR, XMD and XMK in kaylo_ilim
+XMR_FINGERS = 180
+LIMIT_UNIT = 15                     # XMR fingers between two substrate taps
+LIMIT_ROW_UNITS = 3
+XNB_W, XNB_L = 4.0, 20.0
+XPB_W = XPA_LIMIT_W = 1.0           # XPB and the limit's XPA
+XPA_W = 2.0                         # XPA of kaylo_abl
+BIASP_L = 8.0
 TAP_SPAN = 16.0                     # um between substrate taps in the bias and ABL rows
 RF = dict(w="0.5u", l="102.15u", b=19)
 RG = dict(w="0.5u", l="61.2u", b=9)
@@ -25,11 +35,13 @@ RF_STRIPS, RG_STRIPS = 20, 10
 CF_SIZE = 40.0
 
 # NETS
-# Metal3 spines from left to right. VG and SENSE come first because only they run out of the pass
-# array, and GND and FILTER sit last so that CF can reach both.
-SPINE_NETS = ["VG", "SENSE", "VIN", "INP", "INN", "OUT", "TAIL", "ADAPT", "IBIAS",
-              "VA1", "VA2", "D4", "D5", "G7", "FILTER", "GND"]
-SPINE_PITCH = 1.0
+# Metal3 spines from left to right. The nets that run out of the pass array come first, and GND
+# and FILTER sit last so that CF can reach both. ABL_DRAIN and LIMIT_DRAIN are the DRAIN nets of
+# kaylo_abl and kaylo_ilim, LIM is the limit's threshold node.
+SPINE_NETS = ["VG", "SENSE", "ABL_DRAIN", "LIMIT_DRAIN", "LIM", "CASC", "VIN", "INP", "INN", "OUT",
+              "TAIL", "ADAPT", "IBIAS", "BIASP", "VA1", "VA2", "D4", "D5", "G7", "FILTER", "GND"]
+CENTRE_TRACKS = SPINE_NETS[:6]      # signal tracks of the centre row of the pass array
+SPINE_PITCH = 0.8
 POWER = 1.2                         # VIN and VOUT tracks of the pass rows
 RING = 1.0
 ROW_GAP = 0.3
@@ -75,70 +87,71 @@ def ndummy(w, l, ng):
 
 
 # PASS DEVICE ARRAY
-# Fingers of the centre strip other than Mp, from left to right: name, gate, source, drain. Each
-# starts on a VIN stripe or on the drain of the one before it, and an off unit (gate at VIN) is put
-# in wherever the stripe on its left is another net.
-CENTRE_FINGERS = [
-    ("XMB", "VG", "VIN", "VG"),
-    ("XM9B", "VG", "VIN", "SENSE"),
-]
-CENTRE_NEIGHBOURS = 6               # Mp fingers on each side of them
-SPARE_FINGERS = 15                  # room kept inside the rings for the centre strip to grow
+def alternate(gate, first, second, count):
+    """count fingers on one gate whose stripes alternate, the first finger starting on first."""
+    return [(gate, second if k % 2 == 0 else first) for k in range(count)]
+
+
+# The centre strip holds every unit copy of Mp in one diffusion with Mp's own fingers, each finger
+# given as its gate and the stripe on its right, from a VIN stripe at the left end. Mb sits in the
+# middle between XMS and XM9B. XMS has its source on the right, the mirror image of XM9B, so that
+# each copy shares its drain with its own cascode. An off unit (gate at VIN) takes a stripe of
+# another net back to VIN. LVS sees the off units, so they are devices of their cells too.
+CENTRE_STRIP = (
+    alternate("VG", "VIN", "VOUT", 6)                                        # XMP
+    + [("VIN", "CASC"), ("CASC", "VOUT")]                                    # XMDOFF, XMD
+    + alternate("VG", "VOUT", "VIN", 1)
+    + [("VIN", "LIMIT_DRAIN")]                                               # XMSOFF
+    + alternate("CASC", "LIMIT_DRAIN", "LIM", 10)                            # limit's XMC
+    + [("VG", "VIN")]                                                        # XMS
+    + [("VG", "VG"), ("VIN", "VIN")]                                         # XMB, XMBOFF
+    + [("VG", "ABL_DRAIN")]                                                  # XM9B
+    + alternate("CASC", "ABL_DRAIN", "SENSE", 10) + [("VIN", "VIN")]         # XMC, XM9OFF
+    + alternate("VG", "VIN", "VOUT", 7)
+)
 TIE_WIDTH = 0.6                     # rings and tap strips
 WELL_SPACE = 0.62                   # NW.e1 and NW.f1
 
 
-def mp_fingers(first, count):
-    """Gate and right-hand net of count Mp fingers whose leftmost stripe is first."""
-    fingers = []
-    net = first
-    for _ in range(count):
-        net = "VOUT" if net == "VIN" else "VIN"
-        fingers.append(("VG", net))
-    return fingers
-
-
 def centre_strip():
-    fingers = mp_fingers("VIN", CENTRE_NEIGHBOURS)
-    net = fingers[-1][1]
-    for _, gate, source, drain in CENTRE_FINGERS:
-        if net != source:
-            fingers.append(("VIN", source))
-        fingers.append((gate, drain))
-        net = drain
-    if net != "VIN":
-        fingers.append(("VIN", "VIN"))
-    fingers += mp_fingers("VIN", CENTRE_NEIGHBOURS)
-    return strip("pmos", "VIN", fingers, PASS_W, PASS_L)
+    return strip("pmos", "VIN", CENTRE_STRIP, PASS_W, PASS_L)
+
+
+def centre_mp():
+    """Mp fingers of the centre strip: gate on VG between a VIN and a VOUT stripe."""
+    nets = centre_strip().stripe_nets()
+    return sum(1 for k, (gate, _) in enumerate(CENTRE_STRIP) if gate == "VG" and {nets[k], nets[k + 1]} == {"VIN", "VOUT"})
 
 
 def pass_row(kind):
     edge = pdummy(PASS_W, PASS_L, 2)
+    if kind == "centre":
+        # The centre row's other Mp fingers flank the strip.
+        sides = PASS_UNITS - PASS_ROWS * PASS_SEGMENTS * PASS_SEGMENT - centre_mp()
+        return [edge, pmos("VIN", "VOUT", "VG", PASS_W, PASS_L, sides // 2), ntap(PASS_W), centre_strip(),
+                ntap(PASS_W), pmos("VIN", "VOUT", "VG", PASS_W, PASS_L, sides - sides // 2), edge, ntap(PASS_W)]
     if kind == "dummy":
         segment = pdummy(PASS_W, PASS_L, PASS_SEGMENT)
-        return [edge, segment, ntap(PASS_W), segment, edge, ntap(PASS_W)]
-    if kind == "pass":
+    else:
         segment = pmos("VIN", "VOUT", "VG", PASS_W, PASS_L, PASS_SEGMENT)
-        return [edge, segment, ntap(PASS_W), segment, edge, ntap(PASS_W)]
-    # The centre row keeps 50 Mp fingers, split around a strip in the middle of the array that
-    # holds Mb and M9b between Mp fingers, so that their diffusion ends match Mp's.
-    side = pmos("VIN", "VOUT", "VG", PASS_W, PASS_L, PASS_SEGMENT - CENTRE_NEIGHBOURS)
-    return [edge, side, ntap(PASS_W), centre_strip(), ntap(PASS_W), side, edge, ntap(PASS_W)]
+    units = [edge]
+    for index in range(PASS_SEGMENTS):
+        units += [segment, ntap(PASS_W)] if index < PASS_SEGMENTS - 1 else [segment]
+    return units + [edge, ntap(PASS_W)]
 
 
-PASS_KINDS = ["dummy"] + ["pass"] * (PASS_ROWS // 2) + ["centre"] + ["pass"] * (PASS_ROWS // 2 - 1) + ["dummy"]
+PASS_KINDS = ["dummy"] + ["pass"] * (PASS_ROWS // 2) + ["centre"] + ["pass"] * (PASS_ROWS - PASS_ROWS // 2) + ["dummy"]
 
 
 def pass_rows_width():
-    spare = SPARE_FINGERS * (PASS_L + 0.38)
-    return max(row_width(pass_row("pass")), row_width(pass_row("centre")) + spare)
+    return max(row_width(pass_row(kind)) for kind in set(PASS_KINDS))
 
 
 def draw_pass_array(canvas, x0, y0):
     """Rows from (x0, y0) inside a VIN well ring and a GND ring.
 
-    Returns the GND ring's outer box, the rows' right end and top, and the heights of each row's
-    VIN and VOUT tracks.
+    Returns the GND ring's outer box, the rows' right end and top, the heights of each row's VIN
+    and VOUT tracks, and the foot and top of the centre row.
     """
     width = pass_rows_width()
     right = x0 + width
@@ -155,11 +168,13 @@ def draw_pass_array(canvas, x0, y0):
     for index, kind in enumerate(PASS_KINDS):
         if index == len(PASS_KINDS) - 1:
             y += 0.8                # keeps the top row's well clear of the last tap strip
-        gate = {"dummy": [], "pass": ["VG"], "centre": ["VG", "VIN"]}[kind]
+        gate = {"dummy": [], "pass": ["VG"], "centre": ["VG", "VIN", "CASC"]}[kind]
         tracks = [("VIN", POWER), ("VOUT", POWER)]
         if kind == "centre":
-            tracks += [("VG", 0.36), ("SENSE", 0.36)]
+            tracks += [(net, 0.36) for net in CENTRE_TRACKS]
         row_right, active, top, _ = canvas.row(x0, y, pass_row(kind), gate, tracks, local=("VIN", "VOUT"))
+        if kind == "centre":
+            band = (y, top)
         rows_right = max(rows_right, row_right)
         power_tracks.append((canvas.sd_y["VIN"], canvas.sd_y["VOUT"]))
 
@@ -199,7 +214,7 @@ def draw_pass_array(canvas, x0, y0):
             canvas.track("GND", yc, inner, outer, PAD, spine=False)
             canvas.via(inner, yc, 0, 1)
             canvas.via(outer, yc, 0, 1)
-    return (ground_left, ground_bottom, ground_right, ground_top), rows_right, top, power_tracks
+    return (ground_left, ground_bottom, ground_right, ground_top), rows_right, top, power_tracks, band
 
 
 # OTA
@@ -258,15 +273,23 @@ def sink_row():
             ndummy(SINK_W, SINK_L, 1), ptap(SINK_W)]
 
 
-def bias_row():
+def bias_rows():
+    """Two rows of 4u/4u fingers, the second the first reversed with XMN's place left to a dummy,
+    so XMT and the OTA's XMB share a centroid over both."""
     kinds = {
         "T": nmos("GND", "TAIL", "IBIAS", BIAS_W, BIAS_L, 1),
         "B": nmos("GND", "IBIAS", "IBIAS", BIAS_W, BIAS_L, 1),
+        "N": nmos("GND", "CASC", "IBIAS", BIAS_W, BIAS_L, 1),
+        "D": ndummy(BIAS_W, BIAS_L, 1),
     }
-    units = [ptap(BIAS_W), ndummy(BIAS_W, BIAS_L, 1)]
     span = int(TAP_SPAN // (kinds["T"].width() + 0.3))
-    units += [kinds[c] if c != " " else ptap(BIAS_W) for c in symmetric_order(BIAS_FINGERS, span)]
-    return units + [ndummy(BIAS_W, BIAS_L, 1), ptap(BIAS_W)]
+    order = symmetric_order(BIAS_FINGERS, span)
+    rows = []
+    for letters in (order, "".join(reversed(order)).replace("N", "D")):
+        units = [ptap(BIAS_W), ndummy(BIAS_W, BIAS_L, 1)]
+        units += [kinds[c] if c != " " else ptap(BIAS_W) for c in letters]
+        rows.append(units + [ndummy(BIAS_W, BIAS_L, 1), ptap(BIAS_W)])
+    return rows
 
 
 def abl_row():
@@ -282,23 +305,73 @@ def abl_row():
     return units + [ndummy(ABL_W, ABL_L, 1), ptap(ABL_W)]
 
 
-def draw_analog(canvas, x0, y0):
+# CURRENT LIMIT AND ALWAYS-ON BIAS
+def limit_rows():
+    """XMR in units of LIMIT_UNIT fingers between substrate taps, LIMIT_ROW_UNITS units a row."""
+    counts = [min(LIMIT_UNIT, XMR_FINGERS - start) for start in range(0, XMR_FINGERS, LIMIT_UNIT)]
+    rows = []
+    for first in range(0, len(counts), LIMIT_ROW_UNITS):
+        units = [ptap(LIMIT_W), ndummy(LIMIT_W, LIMIT_L, 1)]
+        for index, count in enumerate(counts[first:first + LIMIT_ROW_UNITS]):
+            if index:
+                units.append(ptap(LIMIT_W))
+            units.append(nmos("GND", "LIM", "IBIAS", LIMIT_W, LIMIT_L, count))
+        rows.append(units + [ndummy(LIMIT_W, LIMIT_L, 1), ptap(LIMIT_W)])
+    return rows
+
+
+def limit_mirror_row():
+    # XMK's four fingers around XMD's two in one diffusion, so K = 2 holds on one centroid
+    mirror = strip("nmos", "GND", [("LIM", "SENSE"), ("LIM", "GND"), ("LIM", "LIM"), ("LIM", "GND"),
+                                   ("LIM", "SENSE"), ("LIM", "GND")], LIMIT_W, LIMIT_L)
+    xnb = nmos("GND", "BIASP", "IBIAS", XNB_W, XNB_L, 1)
+    return [ptap(LIMIT_W), ndummy(LIMIT_W, LIMIT_L, 1), mirror, ndummy(LIMIT_W, LIMIT_L, 1), ptap(LIMIT_W),
+            xnb, ptap(LIMIT_W)]
+
+
+def bias_pmos_row():
+    # XPB between the two XPA, which it mirrors
+    return [ntap(XPA_W),
+            pmos("VIN", "ABL_DRAIN", "BIASP", XPA_W, BIASP_L, 1),
+            pmos("VIN", "BIASP", "BIASP", XPB_W, BIASP_L, 1),
+            pmos("VIN", "LIMIT_DRAIN", "BIASP", XPA_LIMIT_W, BIASP_L, 1),
+            ntap(XPA_W)]
+
+
+def draw_analog(canvas, x0, y0, band):
+    """Rows from (x0, y0) upward. Returns the right edge, the top of the OTA rows and the top.
+
+    The centre row of the pass array runs tracks over to the first spines between the heights in
+    band, so a row with a track of those nets is moved up above it.
+    """
+    first_bias, second_bias = bias_rows()
     stack = [
         (abl_row(), ["SENSE", "FILTER"], ["GND", "SENSE", "ADAPT"], ""),
-        (bias_row(), ["IBIAS"], ["GND", "TAIL", "IBIAS"], ""),
-        (bias_row(), ["IBIAS"], ["GND", "TAIL", "IBIAS"], ""),
+        (first_bias, ["IBIAS"], ["GND", "TAIL", "IBIAS", "CASC"], ""),
+        (second_bias, ["IBIAS"], ["GND", "TAIL", "IBIAS"], ""),
         (sink_row(), ["G7"], ["GND", "G7", "OUT"], ""),
     ]
     for units in pair_rows():
         stack.append((units, ["INP", "INN"], ["GND", "TAIL", "VA1", "VA2", "D4", "D5"], "ring"))
     for units in mirror_rows():
         stack.append((units, ["D4", "D5", "VA1", "VA2"], ["VIN", "D4", "D5", "VA1", "VA2", "G7", "OUT"], "well"))
+    ota_rows = len(stack)
+    stack.append((bias_pmos_row(), ["BIASP"], ["VIN", "BIASP", "ABL_DRAIN", "LIMIT_DRAIN"], "well"))
+    stack.append((limit_mirror_row(), ["LIM", "IBIAS"], ["GND", "LIM", "SENSE", "BIASP"], ""))
+    for units in limit_rows():
+        stack.append((units, ["IBIAS"], ["GND", "LIM"], ""))
 
     y = y0
     right = x0
     ring_bottom = ring_right = None
     grounds = []
     for index, (units, gate, tracks, kind) in enumerate(stack):
+        if index == ota_rows:
+            ota_top = y
+        if set(gate + tracks) & set(CENTRE_TRACKS):
+            top = row_heights(y, units, gate, [(net, 0.36) for net in tracks])[-1]
+            if y < band[1] + 0.5 and top > band[0] - 0.5:
+                y = band[1] + 0.5
         if kind == "ring" and ring_bottom is None:
             ring_bottom = y - ROW_GAP + 0.1
             y = ring_bottom + TIE_WIDTH + 0.1
@@ -322,7 +395,7 @@ def draw_analog(canvas, x0, y0):
             for yt in grounds:
                 canvas.via(left + TIE_WIDTH / 2, yt, 0, 1)
             y = ring_top + 0.1
-    return right, y
+    return right, ota_top, y
 
 
 # RESISTORS
@@ -366,11 +439,15 @@ def build():
     canvas.spines = {net: spine_x0 + (index + 0.5) * SPINE_PITCH for index, net in enumerate(SPINE_NETS)}
     analog_x = spine_x0 + spine_width + 1.5
 
-    array, pass_right, pass_top, power_tracks = draw_pass_array(canvas, pass_x, floor)
+    array, pass_right, pass_top, power_tracks, band = draw_pass_array(canvas, pass_x, floor)
     canvas.box("metal1", 0.1, 0.1, RING + TIE_WIDTH - 0.05, array[3] - 0.05)
     canvas.box("metal1", 0.1, 0.1, array[2] - 0.05, RING + TIE_WIDTH - 0.05)
-    analog_right, analog_top = draw_analog(canvas, analog_x, RING + 3.0)
-    res_x = analog_x + 2.0
+    analog_right, ota_top, analog_top = draw_analog(canvas, analog_x, RING + 3.0, band)
+
+    # RF is longer than the room right of the spines, so both resistors start over the spines,
+    # above every row. Their terminal tracks start right of the VG spine, which every pass row's
+    # gate track reaches.
+    res_x = canvas.spines["VG"] + 2.2
     rg_top = draw_resistor(canvas, res_x, analog_top + 1.0, RG, RG_STRIPS, "VIN", "VG")
     rf_top = draw_resistor(canvas, res_x, rg_top + 1.0, RF, RF_STRIPS, "SENSE", "FILTER")
     res_right = res_x + float(RF["l"].rstrip("u")) + 0.41
@@ -421,7 +498,7 @@ def build():
     gnd = canvas.spines["GND"]
     filter_x = canvas.spines["FILTER"]
     cf_x = filter_x - 2.0
-    cf_y = analog_top - CF_SIZE - 4.0
+    cf_y = ota_top - CF_SIZE - 4.0
     canvas.pcell("cmim", cf_x, cf_y, w=f"{CF_SIZE}u", l=f"{CF_SIZE}u")
     low = cf_y + 2.0
     canvas.box("metal4", gnd - 0.6, low, gnd + 0.6, low + 4.0)

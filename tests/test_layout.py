@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 import kaylo_core as core  # noqa: E402
-from draw import Canvas, Unit, nmos, pmos, strip  # noqa: E402
+from draw import Canvas, Unit, nmos, pmos, row_width, strip  # noqa: E402
 
 
 def shapes(cell, layer):
@@ -23,7 +23,11 @@ def shapes(cell, layer):
     nmos("S", "D", "G", 4.0, 1.0, 1),
     pmos("S", "D", "G", 2.1, 0.4, 25),
     pmos("S", "D", "G", 4.0, 2.0, 2),
-], ids=lambda unit: f"{unit.kind}-{unit.l}-{unit.ng}")
+    nmos("S", "D", "G", 4.0, 1.0, 15),
+    nmos("S", "D", "G", 4.0, 20.0, 1),
+    pmos("S", "D", "G", 1.0, 8.0, 1),
+    pmos("S", "D", "G", 2.0, 8.0, 1),
+], ids=lambda unit: f"{unit.kind}-{unit.w}-{unit.l}-{unit.ng}")
 def test_unit_matches_pcell(unit):
     canvas = Canvas("case")
     cell = canvas.pcell(unit.kind + "HV", 0, 0, w=f"{round(unit.w * unit.ng, 3)}u", l=f"{unit.l}u", ng=unit.ng)
@@ -130,25 +134,87 @@ def fingers(unit):
 
 
 def test_pass_array_holds_1000_units():
-    rows = ["pass"] * (core.PASS_ROWS - 1) + ["centre"]
-    units = [unit for kind in rows for unit in core.pass_row(kind) if not unit.tap]
+    units = [unit for kind in core.PASS_KINDS for unit in core.pass_row(kind) if not unit.tap]
     mp = [finger for unit in units for finger in fingers(unit)
           if finger[0] == "VG" and {finger[1], finger[2]} == {"VIN", "VOUT"}]
     assert len(mp) == 1000
 
 
-def test_mb_and_m9b_sit_inside_a_strip_of_the_array_centre():
+def test_pass_rows_are_one_width():
+    widths = {kind: row_width(core.pass_row(kind)) for kind in set(core.PASS_KINDS)}
+    assert max(widths.values()) - min(widths.values()) < 2 * (core.PASS_L + 0.38)
+
+
+def centre_fingers():
     row = core.pass_row("centre")
     strips = [index for index, unit in enumerate(row) if unit.fingers]
     assert strips == [(len(row) - 2) // 2]
-    strip = fingers(row[strips[0]])
-    # each has its source on the left and an Mp finger or an off unit (gate at VIN) on either side
-    for drain in ("VG", "SENSE"):
-        index = strip.index(("VG", "VIN", drain))
-        assert core.CENTRE_NEIGHBOURS <= index < len(strip) - core.CENTRE_NEIGHBOURS
-        assert strip[index + 1] == ("VIN", drain, "VIN")
-    assert strip[:core.CENTRE_NEIGHBOURS] == [("VG", "VIN", "VOUT"), ("VG", "VOUT", "VIN")] * (core.CENTRE_NEIGHBOURS // 2)
-    assert len([finger for finger in strip if finger[0] == "VIN"]) == 2
+    return fingers(row[strips[0]])
+
+
+def test_copies_of_mp_sit_together_in_the_middle_of_the_centre_strip():
+    strip = centre_fingers()
+    middle = (len(strip) - 1) / 2
+    copies = {"XMB": ("VIN", "VG"), "XM9B": ("VIN", "ABL_DRAIN"), "XMS": ("VIN", "LIMIT_DRAIN")}
+    for name, nets in copies.items():
+        found = [index for index, (gate, left, right) in enumerate(strip) if gate == "VG" and {left, right} == set(nets)]
+        assert len(found) == 1, name
+        assert abs(found[0] - middle) <= 3, name
+    # the strip ends in Mp fingers on both sides
+    for finger in strip[:6] + strip[-6:]:
+        assert finger[0] == "VG" and {finger[1], finger[2]} == {"VIN", "VOUT"}
+
+
+def test_cascodes_and_replica_are_fingers_of_the_centre_strip():
+    strip = centre_fingers()
+    cascode = [finger for finger in strip if finger[0] == "CASC"]
+    assert sum({left, right} == {"ABL_DRAIN", "SENSE"} for _, left, right in cascode) == 10
+    assert sum({left, right} == {"LIMIT_DRAIN", "LIM"} for _, left, right in cascode) == 10
+    replica = [index for index, finger in enumerate(strip) if finger[0] == "CASC" and "VOUT" in finger[1:]]
+    assert len(replica) == 1 and "CASC" in strip[replica[0]][1:]
+    # XMD's source stripe is shared with an Mp finger
+    assert strip[replica[0] + 1][0] == "VG"
+
+
+def test_off_units_take_every_other_net_back_to_vin():
+    strip = centre_fingers()
+    off = sorted(tuple(sorted(finger[1:])) for finger in strip if finger[0] == "VIN")
+    assert off == [("ABL_DRAIN", "VIN"), ("CASC", "VIN"), ("LIMIT_DRAIN", "VIN"), ("VG", "VIN")]
+    for gate, left, right in strip:
+        if gate == "VG" and "VIN" not in (left, right):
+            raise AssertionError(f"a VG finger between {left} and {right}")
+
+
+def test_bias_rows_hold_xmt_xmb_and_xmn_with_xmt_and_xmb_on_one_centroid():
+    rows = core.bias_rows()
+    tracks = ["GND", "TAIL", "IBIAS", "CASC"]
+    found = placed([(units, ["IBIAS"], tracks) for units in rows])
+    counts = {key: sum(k == key for k, _, _, _ in found) for key in {k for k, _, _, _ in found}}
+    assert counts == {("TAIL", "IBIAS"): 18, ("IBIAS", "IBIAS"): 2, ("CASC", "IBIAS"): 1}
+    xmt = centroid(found, [("TAIL", "IBIAS")])
+    xmb = centroid(found, [("IBIAS", "IBIAS")])
+    assert xmt[0] == pytest.approx(xmb[0], abs=0.01)
+
+
+@pytest.mark.parametrize("count", [180, 18, 7])
+def test_limit_rows_hold_every_xmr_finger(monkeypatch, count):
+    monkeypatch.setattr(core, "XMR_FINGERS", count)
+    units = [unit for row in core.limit_rows() for unit in row if not unit.tap and not unit.dummy]
+    assert all((unit.d, unit.g, unit.s) == ("LIM", "IBIAS", "GND") for unit in units)
+    assert sum(unit.ng for unit in units) == count
+    assert all(unit.ng <= core.LIMIT_UNIT for unit in units)
+
+
+def test_limit_mirror_shares_one_centroid():
+    row = core.limit_mirror_row()
+    mirror = next(unit for unit in row if unit.fingers)
+    found = fingers(mirror)
+    positions = {drain: [index for index, (_, left, right) in enumerate(found) if drain in (left, right)]
+                 for drain in ("SENSE", "LIM")}
+    assert len(positions["SENSE"]) == 4 and len(positions["LIM"]) == 2
+    middle = (len(found) - 1) / 2
+    for drain, places in positions.items():
+        assert sum(places) / len(places) == pytest.approx(middle)
 
 
 def test_strip_draws_each_gate_apart():
