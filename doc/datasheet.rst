@@ -251,12 +251,14 @@ Layout
 
 .. figure:: plots/kaylo_core_layout.png
 
-   kaylo_core as drawn, 189.9 x 181.1 um (layout/plot.py, from the GDS that layout/kaylo_core.py
+   kaylo_core as drawn, 177.0 x 183.0 um (layout/plot.py, from the GDS that layout/kaylo_core.py
    writes).
 
-The core holds the OTA, the adaptive bias loop, the buffer and the pass device. Mp is an array
-of twenty rows with dummy fingers, and the 1:1000 copy and the buffer mirror sit at its centre.
-VIN and VOUT run on TopMetal2 bars, and a substrate tie ring closes the core. The divider and its
+The core holds the OTA, the adaptive bias loop, the current limit, the buffer and the pass
+device. Mp is an array of nineteen rows with dummy fingers. The two 1:1000 copies, the buffer
+mirror and their cascodes are fingers of one diffusion strip at the centre of the array. A VIN
+n-well ring and a GND ring surround the array, a GND ring surrounds the input pair, and a
+substrate tie ring closes the core. VIN and VOUT run on TopMetal2 bars. The divider and its
 trim tree are not drawn yet and are simulated as schematic.
 
 Typical curves

@@ -1,15 +1,15 @@
 # KAYLO
 
-KAYLO is a trimmed 1.2 V low-dropout regulator hard macro on IHP SG13G2 for the sensor-hub core
-of a wearable patch. It runs from a 1.5 to 2.0 V battery rail, supplies 10 uA to 10 mA into a
-1 uF off-chip capacitor (10 mOhm ESR), and draws under 5 uA of quiescent current. The error
-amplifier is a current-reusing current-mode OTA (CRCM-OTA) whose tail is raised by an adaptive
-bias loop that senses a 1:1000 copy of the load current. A 5-bit rhigh divider, trimmed once in
-production at 1 mA and 27 C, sets the output. Every device is sg13_hv. The OTA, the adaptive
-loop and the buffer with the pass device are drawn as one core (kaylo_core, 190 x 181 um), and
-every regulator bench simulates that core as extracted. A Python model of the output error and
-noise, built from block runs at each corner, agrees with the transistors and gives the trim
-yield. The datasheet for integrators is doc/datasheet.rst.
+KAYLO is a trimmed 1.2 V low-dropout regulator hard macro on IHP SG13G2 for the sensor-hub core of
+a wearable patch. It runs from a 1.5 to 2.0 V battery rail, supplies 10 uA to 10 mA into a 1 uF
+off-chip capacitor (10 mOhm ESR), and draws under 5 uA of quiescent current. The error amplifier is
+a current-reusing current-mode OTA (CRCM-OTA) whose tail is raised by an adaptive bias loop that
+senses a 1:1000 copy of the load current. A 5-bit rhigh divider, trimmed once in production at 1 mA
+and 27 C, sets the output. Every device is sg13_hv. The OTA, the adaptive loop, the current limit
+and the buffer with the pass device are drawn as one core (kaylo_core, 177 x 183 um), and every
+regulator bench simulates that core as extracted. A Python model of the output error and noise,
+built from block runs at each corner, agrees with the transistors and gives the trim yield. The
+datasheet for integrators is doc/datasheet.rst.
 
 ```
  VIN ──┬──────────────┬─────────────────────┬──────────────────────┐
@@ -65,14 +65,14 @@ The project holds these rows of its own:
 | core_latchup | N+ areas with a part beyond 20 um of a substrate tie (LU.b) | 0 | 0 | | rules | drawn core |
 | core_wide_space | spaces below the wide-metal rules | 0 | 0 | | rules | drawn core |
 
-The core passes the kit's DRC deck and LVS (25 devices and 10 ports match) in
-signoff/kaylo_core.toml, which ends SIGNOFF PASS. The adaptive loop's return ratio at the main
-loop's crossover is at most 0.24 over every stab run. The start-up bench also prints the peak
-supply current during the ramp, 60.8 mA at tt, 45.2 mA at slow_cold and 58.1 mA at fast_hot.
-After the load step the output recovers to within 1 mV in 32.6 to 51.6 us, and the overshoot
-after the step down is at most 1.19 mV. Two of the 360 stab runs (tt sample 15 and slow_cold sample 29, 10 mA) reached
-their operating point only through the 2 ms transient fallback, which the benches accept once
-the output regulates.
+The core passed the kit's DRC deck and LVS in signoff/kaylo_core.toml, which ended SIGNOFF PASS in
+that run. The core as drawn now, with the current limit, matches with 51 devices and 10 ports. The
+adaptive loop's return ratio at the main loop's crossover is at most 0.24 over every stab run. The
+start-up bench also prints the peak supply current during the ramp, 60.8 mA at tt, 45.2 mA at
+slow_cold and 58.1 mA at fast_hot. After the load step the output recovers to within 1 mV in 32.6
+to 51.6 us, and the overshoot after the step down is at most 1.19 mV. Two of the 360 stab runs (tt
+sample 15 and slow_cold sample 29, 10 mA) reached their operating point only through the 2 ms
+transient fallback, which the benches accept once the output regulates.
 
 The three planted faults are caught: tests/faults/ota_output_mirror.patch (an OTA output mirror
 on the wrong diode, made in the schematic and the layout alike) by function_tt (986 mV),
@@ -81,7 +81,9 @@ and tests/faults/divider_sense_before_wire.patch (the divider sensing VOUT on th
 the 0.2 Ohm bus) by model_match (2.0 mV), which no function row can see. A fourth planted
 patch, the divider's taps numbered from the bottom of the string, is applied by
 tests/test_divider_fault.py, where the model's yield falls below 50 %. It has no fault entry,
-because trim_yield is a stretch row and a fault check judges no stretch row. Below 1.5 V the
+because trim_yield is a stretch row and a fault check judges no stretch row. A planted fault added
+since that run, tests/faults/ilim_threshold_fingers.patch (the limit's XMR with 18 fingers instead
+of 180, in the schematic and the layout alike), is aimed at ilim_ma. Below 1.5 V the
 quiescent current still runs away (up to 162 uA near 1.25 V at 10 mA, tt), which is listed in
 signoff/pending.
 
@@ -142,26 +144,44 @@ make targets, with their results in doc/records.rst.
 ![kaylo_core, drawn](doc/plots/kaylo_core_layout.png)
 
 The plot is made by layout/plot.py from the GDS that layout/kaylo_core.py writes (drawn layout,
-no simulation). The core is 189.9 x 181.1 um. Mp is twenty rows of 2 x 25 units with dummy
-fingers at the edges and dummy rows above and below, and Mb and M9b are single units at the
-centre of the array. The input pair, the 26 PMOS mirror units, M7 and the tail are common-centroid
-or interleaved rows with dummies, RF and RG are rhigh serpentines with dummy strips, and CF lies
-over the OTA. VIN and VOUT run on TopMetal2 bars, and a substrate tie ring closes the core.
+no simulation). The core is 177.0 x 183.0 um and holds every device of kaylo_ota, kaylo_abl,
+kaylo_ilim and kaylo_buffer:
+
+- Mp is 18 rows of three 18-unit segments and a centre row, with dummy fingers at the row ends
+  and a dummy row above and below. The centre row holds the other 28 units of Mp around one
+  42-finger diffusion strip.
+- In that strip Mb sits in the middle between XMS and XM9B, and each of these two shares its
+  drain stripe with its own ten-finger cascode (XMC). The replica XMD shares a VOUT stripe with
+  an Mp finger. Mp fingers close the strip at both ends, and four off units (gate at VIN) take
+  the other nets back to VIN. LVS sees the off units, so they are devices of their cells.
+- The rows of the array lie in a VIN n-well ring inside a GND p+ ring, with p+ tap strips in the
+  well gaps between rows.
+- The input pair is two common-centroid rows inside a p+ ring. The 26 PMOS mirror units are two
+  rows of single fingers in which each ratioed mirror (M4a:M4b, M5a:M5b, M4c:M6a, M5c:M6b) has
+  its diode and its output on one centroid. M7a and M7b are interdigitated, and so are XMT and
+  the OTA's XMB over two bias rows, the first of which also holds XMN.
+- XMR of the limit is four rows of 15-finger units between substrate taps. XMK and XMD share one
+  diffusion beside XNB, and XPB sits between the two XPA in a PMOS row.
+- RF and RG are rhigh serpentines with dummy strips above the rows, and CF lies over the OTA.
+- VIN and VOUT run on TopMetal2 bars over the array, and a substrate tie ring closes the core.
 
 | Port | Net |
 |---|---|
 | INP, INN | OTA inputs (VREF and FB) |
 | OUT | OTA output, strapped to VG in the top cell |
-| VG | gate of Mb, Mp and M9b |
+| VG | gate of Mb, Mp, M9b and XMS |
 | TAIL | OTA tail, strapped to ADAPT in the top cell |
 | ADAPT | drains of M10S and M10F |
 | VOUT, IBIAS, VIN, GND | as the pins |
 
 OUT and VG, and TAIL and ADAPT, stay apart in the core so that the stab bench can open both loops
-outside it. Magic extracts the core as 1,442 MOS fingers (208 of them shorted dummies) and 116
-capacitors; layout/extracted.py merges parallel fingers into 28 devices, keeps every capacitor
+outside it. Magic extracts the core as 1,673 MOS fingers (224 of them shorted dummies) and 185
+capacitors. layout/extracted.py merges the parallel fingers into 44 devices, keeps every capacitor
 and restates the cells' operating-point hints. layout/rules.py measures LU.b and the wide-metal
-spacing rules on the GDS as well as the kit's deck.
+spacing rules on the GDS as well as the kit's deck. layout/centroids.py extracts every finger of
+the GDS, names it by matching the schematic and prints the distance between the finger centroids of
+each mirror's diode and output. As drawn, the worst N+ area lies 14.4 um from a substrate tie and
+every mirror's distance is 0.000 um.
 
 ## Set-up
 
@@ -222,6 +242,7 @@ extracted core. The whole CI run's time is given under Results.
 | ilim_loop | kaylo_core with VOUT shorted through 0.1 Ohm, opened between ADAPT and TAIL (double injection) | ilim_pm_deg, ilim_fc_khz, ilim_dc_gain_db | 3.6 s |
 | model | block runs at three temperatures, 30 mismatch runs, the regulator at three loads and its .noise, 1000 model dies through the trim | match_mv, yield_pct, noise_model_uvrms, noise_tran_uvrms | 29 s |
 | rules (core) | LU.b and wide-metal spacing on the GDS | lub_violations, wide_space_violations | under 3 s |
+| centroids (core) | finger centroids of every device on the GDS, its nets named by matching the schematic | mirror_offset_um | about 1 s |
 
 The benches share fixture.inc (reference through 10 kOhm, 100 nA bias referred to VIN with
 200 MOhm, TRIM pins from VIN through 10 kOhm, 1 uF with 10 mOhm on VOUT), load.inc (a load set in
