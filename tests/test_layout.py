@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 import kaylo_core as core  # noqa: E402
-from draw import Canvas, Unit, nmos, pmos  # noqa: E402
+from draw import Canvas, Unit, nmos, pmos, row_width, strip  # noqa: E402
 
 
 def shapes(cell, layer):
@@ -23,7 +23,11 @@ def shapes(cell, layer):
     nmos("S", "D", "G", 4.0, 1.0, 1),
     pmos("S", "D", "G", 2.1, 0.4, 25),
     pmos("S", "D", "G", 4.0, 2.0, 2),
-], ids=lambda unit: f"{unit.kind}-{unit.l}-{unit.ng}")
+    nmos("S", "D", "G", 4.0, 1.0, 15),
+    nmos("S", "D", "G", 4.0, 20.0, 1),
+    pmos("S", "D", "G", 1.0, 8.0, 1),
+    pmos("S", "D", "G", 2.0, 8.0, 1),
+], ids=lambda unit: f"{unit.kind}-{unit.w}-{unit.l}-{unit.ng}")
 def test_unit_matches_pcell(unit):
     canvas = Canvas("case")
     cell = canvas.pcell(unit.kind + "HV", 0, 0, w=f"{round(unit.w * unit.ng, 3)}u", l=f"{unit.l}u", ng=unit.ng)
@@ -89,17 +93,15 @@ def test_input_pair_shares_one_centroid():
         assert centroid(found, [device]) == pytest.approx(centre, abs=0.01)
 
 
-def test_mirror_pairs_share_a_centroid():
+def test_each_mirror_shares_one_centroid():
     tracks = ["VIN", "D4", "D5", "VA1", "VA2", "G7", "OUT"]
     found = placed([(units, ["D4", "D5", "VA1", "VA2"], tracks) for units in core.mirror_rows()])
     names = core.MIRROR_NETS
     centre = centroid(found, list(names.values()))
-    assert centroid(found, [names["6a"]]) == pytest.approx(centre, abs=0.01)
-    assert centroid(found, [names["6b"]]) == pytest.approx(centre, abs=0.01)
-    for suffix in "abc":
-        assert centroid(found, [names["4" + suffix], names["5" + suffix]]) == pytest.approx(centre, abs=0.01)
+    for nets in names.values():
+        assert centroid(found, [nets]) == pytest.approx(centre, abs=0.001)
     counts = {name: sum(key == nets for key, _, _, _ in found) for name, nets in names.items()}
-    assert counts == {"4a": 1, "4b": 3, "5a": 1, "5b": 3, "4c": 1, "5c": 1, "6a": 8, "6b": 8}
+    assert counts == {"4a": 2, "4b": 6, "5a": 2, "5b": 6, "4c": 2, "5c": 2, "6a": 16, "6b": 16}
 
 
 def test_abl_centroids_together():
@@ -125,14 +127,105 @@ def test_symmetric_order(counts):
         assert abs(sum(positions) / count - middle) <= 1 / count + 1e-9
 
 
-def test_pass_array_holds_1000_units_with_mb_and_m9b_near_its_centre():
-    units = [unit for kind in ["pass"] * (core.PASS_ROWS - 1) + ["centre"] for unit in core.pass_row(kind)]
-    assert sum(unit.ng for unit in units if unit.d == "VOUT") == 1000
-    centre = core.pass_row("centre")
-    singles = [index for index, unit in enumerate(centre) if unit.d in ("VG", "SENSE")]
-    assert len(singles) == 2
-    middle = (len(centre) - 1) / 2
-    assert all(abs(index - middle) <= 2 for index in singles)
+def fingers(unit):
+    """Gate and the nets left and right of it, for every finger of a MOS unit."""
+    nets = unit.stripe_nets()
+    return [(gate, nets[k], nets[k + 1]) for k, gate in enumerate(unit.gate_nets())]
+
+
+def test_pass_array_holds_1000_units():
+    units = [unit for kind in core.PASS_KINDS for unit in core.pass_row(kind) if not unit.tap]
+    mp = [finger for unit in units for finger in fingers(unit)
+          if finger[0] == "VG" and {finger[1], finger[2]} == {"VIN", "VOUT"}]
+    assert len(mp) == 1000
+
+
+def test_pass_rows_are_one_width():
+    widths = {kind: row_width(core.pass_row(kind)) for kind in set(core.PASS_KINDS)}
+    assert max(widths.values()) - min(widths.values()) < 2 * (core.PASS_L + 0.38)
+
+
+def centre_fingers():
+    row = core.pass_row("centre")
+    strips = [index for index, unit in enumerate(row) if unit.fingers]
+    assert strips == [(len(row) - 2) // 2]
+    return fingers(row[strips[0]])
+
+
+def test_copies_of_mp_sit_together_in_the_middle_of_the_centre_strip():
+    strip = centre_fingers()
+    middle = (len(strip) - 1) / 2
+    copies = {"XMB": ("VIN", "VG"), "XM9B": ("VIN", "ABL_DRAIN"), "XMS": ("VIN", "LIMIT_DRAIN")}
+    for name, nets in copies.items():
+        found = [index for index, (gate, left, right) in enumerate(strip) if gate == "VG" and {left, right} == set(nets)]
+        assert len(found) == 1, name
+        assert abs(found[0] - middle) <= 3, name
+    # the strip ends in Mp fingers on both sides
+    for finger in strip[:6] + strip[-6:]:
+        assert finger[0] == "VG" and {finger[1], finger[2]} == {"VIN", "VOUT"}
+
+
+def test_cascodes_and_replica_are_fingers_of_the_centre_strip():
+    strip = centre_fingers()
+    cascode = [finger for finger in strip if finger[0] == "CASC"]
+    assert sum({left, right} == {"ABL_DRAIN", "SENSE"} for _, left, right in cascode) == 10
+    assert sum({left, right} == {"LIMIT_DRAIN", "LIM"} for _, left, right in cascode) == 10
+    replica = [index for index, finger in enumerate(strip) if finger[0] == "CASC" and "VOUT" in finger[1:]]
+    assert len(replica) == 1 and "CASC" in strip[replica[0]][1:]
+    # XMD's source stripe is shared with an Mp finger
+    assert strip[replica[0] + 1][0] == "VG"
+
+
+def test_off_units_take_every_other_net_back_to_vin():
+    strip = centre_fingers()
+    off = sorted(tuple(sorted(finger[1:])) for finger in strip if finger[0] == "VIN")
+    assert off == [("ABL_DRAIN", "VIN"), ("CASC", "VIN"), ("LIMIT_DRAIN", "VIN"), ("VG", "VIN")]
+    for gate, left, right in strip:
+        if gate == "VG" and "VIN" not in (left, right):
+            raise AssertionError(f"a VG finger between {left} and {right}")
+
+
+def test_bias_rows_hold_xmt_xmb_and_xmn_with_xmt_and_xmb_on_one_centroid():
+    rows = core.bias_rows()
+    tracks = ["GND", "TAIL", "IBIAS", "CASC"]
+    found = placed([(units, ["IBIAS"], tracks) for units in rows])
+    counts = {key: sum(k == key for k, _, _, _ in found) for key in {k for k, _, _, _ in found}}
+    assert counts == {("TAIL", "IBIAS"): 18, ("IBIAS", "IBIAS"): 2, ("CASC", "IBIAS"): 1}
+    xmt = centroid(found, [("TAIL", "IBIAS")])
+    xmb = centroid(found, [("IBIAS", "IBIAS")])
+    assert xmt[0] == pytest.approx(xmb[0], abs=0.01)
+
+
+@pytest.mark.parametrize("count", [180, 18, 7])
+def test_limit_rows_hold_every_xmr_finger(monkeypatch, count):
+    monkeypatch.setattr(core, "XMR_FINGERS", count)
+    units = [unit for row in core.limit_rows() for unit in row if not unit.tap and not unit.dummy]
+    assert all((unit.d, unit.g, unit.s) == ("LIM", "IBIAS", "GND") for unit in units)
+    assert sum(unit.ng for unit in units) == count
+    assert all(unit.ng <= core.LIMIT_UNIT for unit in units)
+
+
+def test_limit_mirror_shares_one_centroid():
+    row = core.limit_mirror_row()
+    mirror = next(unit for unit in row if unit.fingers)
+    found = fingers(mirror)
+    positions = {drain: [index for index, (_, left, right) in enumerate(found) if drain in (left, right)]
+                 for drain in ("SENSE", "LIM")}
+    assert len(positions["SENSE"]) == 4 and len(positions["LIM"]) == 2
+    middle = (len(found) - 1) / 2
+    for drain, places in positions.items():
+        assert sum(places) / len(places) == pytest.approx(middle)
+
+
+def test_strip_draws_each_gate_apart():
+    canvas = Canvas("case")
+    unit = strip("pmos", "VIN", [("VG", "VOUT"), ("VG", "VIN"), ("VG", "X"), ("VIN", "VIN")], 2.1, 0.4)
+    canvas.row(0.0, 0.0, [unit], ["VG", "VIN"], [("VIN", 0.36), ("VOUT", 0.36), ("X", 0.36)])
+    bars = shapes(canvas.top, (5, 0))
+    # one poly bar under the three VG fingers and one under the last, apart from it
+    assert [round(right - left, 3) for left, right in bars] == [round(2 * 0.78 + unit.l, 3), unit.l]
+    assert [net for net, _ in unit.stripes()] == ["VIN", "VOUT", "VIN", "X", "VIN"]
+    assert not unit.dummy
 
 
 # THE CORE
