@@ -19,6 +19,11 @@ TRANSIENT_OP = "optran 1 1 1 1u 2m 0"  # a failed operating point settles for 2 
 # temperature is one dc sweep that starts at the trim point and reaches every other point from
 # its neighbour. A fresh operating point at 2.0 V, -20 C and 10 uA failed every method for one
 # mismatch draw, although a solution exists there.
+# The trim point is solved twice, the second time from the node voltages of the first as .nodeset
+# hints, and every later run starts from the same hints. A first solution that came from the
+# transient fallback lies up to 0.2 mV from the settled point. Without the hints a fresh
+# operating point at ff, -20 C and the trim point failed every method for 8 of 40 draws,
+# although a temperature sweep from 27 C reaches it at every step.
 PATH = (
     (trim.TRIM_VIN_V, TRIM_LOAD_DECADE),
     (1.5, 2),
@@ -54,13 +59,17 @@ DECK = """KAYLO trim point and trimmed sweep
 .include {root}/benches/fixture.inc
 
 * SUPPLY AND LOAD ALONG THE SWEEP PATH
-* The sink is that of load.inc with its decade taken from the path.
+* The sink is that of load.inc with its decade taken from the path. The supply is scaled by
+* VSCALE, an independent 1 V source, so that ngspice's source stepping ramps it with the others.
+* Without it the fresh operating point failed every method for 5 of 120 draws.
 VPATH path 0 0
-BSUP vin 0 V = pwl(v(path), {supply})
+VSCALE supply_scale 0 1
+BSUP vin 0 V = v(supply_scale) * pwl(v(path), {supply})
 BDECADE load_decade 0 V = pwl(v(path), {decade})
 BLOAD vout 0 I = 10u * pwr(10, v(load_decade)) * 0.5 * (1 + tanh((v(vout) - 0.4) / 0.05))
 XDUT vin vout 0 vref ibias trim0 trim1 trim2 trim3 trim4 kaylo
 
+{hints}
 .include {control}
 .end
 """
@@ -80,7 +89,7 @@ def trim_point_lines(name):
     ]
 
 
-def simulate(folder, name, header, netlist, control_lines):
+def simulate(folder, name, header, netlist, control_lines, hints=""):
     """Run the deck with its control block in NAME_control.inc; the circuit text is the same every time."""
     control = folder / f"{name}_control.inc"
     control.write_text("\n".join([".control", TRANSIENT_OP] + control_lines + [".endc", ""]))
@@ -88,6 +97,7 @@ def simulate(folder, name, header, netlist, control_lines):
     deck.write_text(
         DECK.format(
             header=header, netlist=netlist, root=ROOT, control=f"{name}_control.inc",
+            hints=f".include {hints}" if hints else "",
             supply=pwl_points([vin for vin, _ in PATH]), decade=pwl_points([decade for _, decade in PATH]),
         )
     )
@@ -113,8 +123,35 @@ def reading(folder, name):
 
 def measure_trim_point(folder, header, netlist):
     """Output at the trim point and the middle code, as the tester reads it."""
-    simulate(folder, "trim_point", header, netlist, trim_point_lines("trim_point"))
+    simulate(folder, "guess", header, netlist, trim_point_lines("guess") + ["print all > guess_nodes.txt"])
+    write_hints(folder / "guess_nodes.txt", folder / "hints.inc")
+    simulate(folder, "trim_point", header, netlist, trim_point_lines("trim_point"), "hints.inc")
     return reading(folder, "trim_point")
+
+
+def write_hints(nodes, hints):
+    """Node voltages of a printed operating point as .nodeset lines, device-internal nodes and
+    branch currents left out."""
+    lines = []
+    try:
+        text = nodes.read_text()
+    except OSError as error:
+        raise SimulationError(str(error)) from None
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) != 3 or fields[1] != "=":
+            continue
+        name = fields[0]
+        if "#" in name or name.startswith(("n.", "@")) or "(" in name:
+            continue
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise SimulationError(f"{nodes}: {line.strip()!r} is not a node voltage") from None
+        lines.append(f".nodeset v({name})={value:.12g}")
+    if not lines:
+        raise SimulationError(f"{nodes}: no node voltages")
+    hints.write_text("\n".join(lines) + "\n")
 
 
 def pick_code(folder, die, vout):
@@ -134,33 +171,43 @@ def pick_code(folder, die, vout):
     return int(row["code"]), ""
 
 
-def sweep(folder, header, netlist, code):
-    """Repeat the trim point, then walk the path at each temperature at the chosen code."""
-    lines = trim_point_lines("repeat") + [f"alterparam code = {code}", "reset", "set wr_singlescale", "set wr_vecnames"]
-    end = path_positions()[-1]
-    names = []
+def sweep_lines(end):
+    """One dc sweep a temperature, each from the hinted operating point at its first point."""
+    lines, names = [], []
     for temp in SWEEP_TEMP_C:
         name = f"sweep_{len(names)}"
-        lines += [
-            f"option temp = {temp}",
-            f"dc VPATH 0 {end:g} {PATH_STEP:g}",
-            f"wrdata {name}.txt v(vout)",
-        ]
+        lines += [f"option temp = {temp}", f"dc VPATH 0 {end:g} {PATH_STEP:g}", f"wrdata {name}.txt v(vout)"]
         names.append((name, temp))
-    simulate(folder, "sweep", header, netlist, lines)
+    return lines, names
 
-    points = []
+
+def sweep_blocks(folder, names):
+    blocks = {}
     for name, temp in names:
         try:
             table = measure.read_wrdata(folder / f"{name}.txt")
         except (OSError, measure.MeasureError) as error:
             raise SimulationError(str(error)) from None
-        position = table["v-sweep"].real
+        blocks[temp] = (table["v-sweep"].real, table["v(vout)"].real)
+    return blocks
+
+
+def sweep(folder, header, netlist, code):
+    """Repeat the trim point, then walk the path at each temperature at the chosen code."""
+    start = trim_point_lines("repeat") + [f"alterparam code = {code}", "reset", "set wr_singlescale", "set wr_vecnames"]
+    end = path_positions()[-1]
+    lines, names = sweep_lines(end)
+    simulate(folder, "sweep", header, netlist, start + lines, "hints.inc")
+    blocks = sweep_blocks(folder, names)
+
+    points = []
+    for temp in SWEEP_TEMP_C:
+        position, vout = blocks[temp]
         for place, (vin, decade) in zip(path_positions()[1:], PATH[1:]):
             found = abs(position - place) < PATH_STEP / 10
             if found.sum() != 1:
-                raise SimulationError(f"{name}.txt has no single point at {vin} V and load decade {decade}")
-            points.append((temp, vin, 10e-6 * 10**decade, float(table["v(vout)"][found][0].real)))
+                raise SimulationError(f"the {temp:g} C sweep has no single point at {vin} V and load decade {decade}")
+            points.append((temp, vin, 10e-6 * 10**decade, float(vout[found][0])))
     return reading(folder, "repeat"), points
 
 

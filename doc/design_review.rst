@@ -374,8 +374,8 @@ D16, P4 and P5 to the macro drawn whole. Neither is built yet, and both stand in
      - Hard points without an operating point on the extracted core, and in an integrator's
        deck.
      - Step into hard points, stab and step in the crossings, an op bench.
-     - model and bench step (pending key bench_repairs); in this step ngspice's Newton limit
-       was raised for every run (doc/failures.rst, "Fresh operating points at -20 C")
+     - model and bench step (pending key bench_repairs); in this step every run gained a
+       1e15 Ohm node shunt (doc/failures.rst, "Fresh operating points at -20 C and at 10 mA")
    * - D15
      - 3.66 uA of quiescent current against the 3.0 uA target.
      - XMT at about 7 units and a doubled string.

@@ -178,8 +178,8 @@ XMP is in triode: up to 104 uA at 10 uA load (near VIN = 1.15 V) and 162 uA at 1
   to nine. The limit's own sense unit has the same cascode and a 10 nA bias. At tt (schematic)
   the quiescent current is 3.64 uA, the worst input current beyond the load over 1.5 to 1.1 V is
   17.9 uA at 10 uA, and the dropout is 127 mV. Every trim and stab draw at the three corners
-  found its operating point once ngspice's Newton limit was raised (see "Fresh operating points
-  at -20 C"). The "second solution near 0 V" of attempt 2 was not a state of the circuit. It came
+  found its operating point once every node had a 1e15 Ohm shunt (see "Fresh operating
+  points at -20 C and at 10 mA"). The "second solution near 0 V" of attempt 2 was not a state of the circuit. It came
   from the ramped transient fallback, which left the bench's current sources short of their value
   (see "Ramped transient operating point").
 
@@ -196,15 +196,30 @@ current limit off. Every bench went back to an unramped 2 ms fallback, and
 kaylo.measure.check_operating_points now refuses a deck whose optran ramps its sources
 (tests/test_measure.py).
 
-Fresh operating points at -20 C
--------------------------------
+Fresh operating points at -20 C and at 10 mA
+--------------------------------------------
 
-With the cascode and the limit in the core, four of 120 trim draws (tt sample 15, slow_cold
-sample 34 and two at fast_hot) found no operating point at the first point of the -20 C sweep.
-Newton iteration, gmin stepping, source stepping and the 2 ms transient all failed, the last
-with the time step too small on a node of the divider string. The same point converges by gmin
-stepping when Newton iteration may take 1000 steps before ngspice gives up on it (itl1, default
-100). Both configurations now set itl1=1000 for every run.
+With the cascode and the limit in the core, a sign-off rehearsal on the schematic cells lost
+7 of 120 trim draws, 12 of 360 stab runs (six of them at slow_cold and 10 mA), 10 of 120 ilim
+draws and the short bench at slow_cold. Newton iteration, gmin stepping, source stepping and
+the 2 ms transient all failed, the last with the time step too small on a node of the divider
+string near ground. A regulating solution exists at each of these points. Raising ngspice's
+Newton limit (itl1=1000) rescued the trim draws but doubled the time of every run that needs
+gmin stepping. A 1e15 Ohm shunt on every node (rshunt, 2 fA at 2 V against 10 nA in the weakest
+branch) lets the transient fallback finish at each failed point, so both configurations set it
+for every run and keep ngspice's default Newton limit.
+
+The trim bench still lost 5 of 120 draws. Its supply was a behavioural source that source
+stepping does not scale, so the fallback started from a full supply with the bias at zero. With
+the supply scaled by an independent 1 V source, tt and slow_cold found every point, but 8 of 40
+fast_hot draws then failed at the first point of the -20 C sweep (ff, -20 C, 1.8 V, 1 mA, a
+fresh operating point). A temperature sweep at that point from 27 C to -20 C in 1 C steps
+converged at every step with smooth node voltages, so the point is not a fold of the circuit.
+Two ways into it did not cure every draw: a nested dc sweep with the temperature as its outer
+step (3 of 40 still failed, at the jump back to the start of the path) and the same in four
+temperature steps (2 of 40, and 4 of 40 with a path that walks back to its start). The bench
+now writes the trim point's node voltages as .nodeset hints for its sweeps, and every fast_hot
+draw then converges without a fallback.
 
 Current limit sweep folds back at slow_cold
 -------------------------------------------

@@ -2,6 +2,8 @@ import importlib.util
 import os
 import pathlib
 
+import pytest
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODELS = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 LEAF_CELLS = ("kaylo_ota", "kaylo_abl", "kaylo_ilim", "kaylo_buffer", "kaylo_tgate", "kaylo_inv")
@@ -77,3 +79,28 @@ def test_trim_deck_sink_is_that_of_load_inc():
     deck = [line for line in trim_bench.DECK.splitlines() if line.startswith("BLOAD")]
     assert len(load) == 1
     assert deck == load
+
+
+def test_hints_keep_nodes_only(tmp_path):
+    nodes = tmp_path / "nodes.txt"
+    nodes.write_text(
+        "xdut.xcore.sense = 5.0401457410e-01\n"
+        "vref_src#branch = -1.0e-12\n"
+        "n.xdut.xcore.xota.xmb.nsg13_hv_nmos#bi = 5.7e-12\n"
+        "vout = 1.2003473968e+00\n"
+    )
+    hints = tmp_path / "hints.inc"
+    trim_bench.write_hints(nodes, hints)
+    assert hints.read_text().splitlines() == [".nodeset v(xdut.xcore.sense)=0.5040145741", ".nodeset v(vout)=1.2003473968"]
+
+
+def test_hints_refuse_garbled_empty_and_missing(tmp_path):
+    nodes = tmp_path / "nodes.txt"
+    nodes.write_text("vout = high\n")
+    with pytest.raises(trim_bench.SimulationError, match="not a node voltage"):
+        trim_bench.write_hints(nodes, tmp_path / "hints.inc")
+    nodes.write_text("vref_src#branch = -1.0e-12\n")
+    with pytest.raises(trim_bench.SimulationError, match="no node voltages"):
+        trim_bench.write_hints(nodes, tmp_path / "hints.inc")
+    with pytest.raises(trim_bench.SimulationError):
+        trim_bench.write_hints(tmp_path / "absent.txt", tmp_path / "hints.inc")

@@ -16,10 +16,10 @@ datasheet for integrators is doc/datasheet.rst.
        │              │               RG ┌──┴──┐ Mb (1 unit)      │ Mp (1000 units)
  VREF ─┤INP           │  VG ──────────────┴─────┴──────────────────┴──► VOUT ─┬─ 1 uF, 10 mOhm (off chip)
        │  kaylo_ota   ├─ OUT ═══ strap ═══ VG                                 │  10 uA to 10 mA
- FB  ──┤INN (CRCM)    │        VG ─► kaylo_abl: M9b (1 unit) ─► M8b ─┬─ RF,CF ─► M10S (1.7 units)
-       │              │                                              └─────────► M10F (0.3 unit)
+ FB  ──┤INN (CRCM)    │        VG ─► kaylo_abl: M9b (1 unit) ─► cascode at VOUT ─► SENSE: M8b ─┬─ RF,CF ─► M10S (1.7 units)
+       │              │                                                                        └─────────► M10F (0.3 unit)
        │              ├─ TAIL ═══ strap ═══ ADAPT ◄──────────────── M10S + M10F drains
- IBIAS ┤100 nA in     │
+ IBIAS ┤100 nA in     │        VG ─► kaylo_ilim: own unit ─► cascode ─► threshold from IBIAS ─► pulls SENSE down above it
        └──────────────┘
        └────────────────── kaylo_core (drawn) ──────────────────────────────┘
  TRIM[4:0] ─► 5-level transmission-gate tree ─► FB ◄── 32 taps of the rhigh string ◄── VOUT
