@@ -25,11 +25,18 @@ def read_sweep(path):
 
 def fall_current(load, vout):
     """Load current at which the output, walked up from the regulated 10 mA point at the start of
-    the sweep, first falls FALL below its value there (linear between the two points around it)."""
+    the sweep, first falls FALL below its value there (linear between the two points around it),
+    or the first point's current where the output is already FALL below nominal there."""
     load = np.asarray(load, dtype=float)
     vout = np.asarray(vout, dtype=float)
     if len(load) < 2 or load.shape != vout.shape:
         raise measure.MeasureError("the load sweep has fewer than two points")
+    # A part that cannot carry the start load is already 10 % low at the first point, where the
+    # bench's sink has given way below 10 mA. Its fall lies at or below that point's current.
+    if vout[0] < (1 - FALL) * VOUT_NOMINAL_V and load[0] <= START_LOAD_A * (1 + START_LOAD_TOLERANCE):
+        print(f"ilim_post: VOUT is {vout[0]:.4f} V at the first point, so the fall lies at or below "
+              f"{load[0] * 1e3:.4g} mA", file=sys.stderr)
+        return float(load[0])
     if abs(load[0] - START_LOAD_A) > START_LOAD_TOLERANCE * START_LOAD_A:
         raise measure.MeasureError(f"the sweep starts at {load[0] * 1e3:.4g} mA, not at 10 mA")
     measure.check_regulating(vout[0], VOUT_NOMINAL_V, FUNCTION_BAND_V)

@@ -306,15 +306,19 @@ Known limits
 ------------
 
 - **Dropout.** Below the 1.5 V floor the output holds until VIN - VOUT reaches the dropout
-  voltage in the table, but the adaptive tail is not bounded there. At 10 uA the current drawn
-  beyond the load jumps from a few microamperes to about 100 uA once VIN falls below about
-  1.2 V. At 10 mA it rises from its regulated level to a peak near 1.25 V. The dropout plot and
-  the rows "largest input less load current" give the figures. A battery that sags below 1.5 V
-  therefore drains faster than the quiescent current row suggests.
-- **Inrush.** During the supply ramp the pass device charges the 1 uF output capacitor at its
-  full drive, and the peak input current in the table is several times the rated load. The
-  battery and its wiring must supply this peak for tens of microseconds, or the ramp must be
-  slower.
+  voltage in the table. The regulator's own current stays bounded there, at most 18.4 uA
+  beyond a 10 uA load and at most 1.6 uA above its 1.5 V value at 10 mA, over 1.5 V down to
+  1.1 V at every corner (dropout bench, extracted core). A battery that sags below 1.5 V
+  therefore drains at about the quiescent current plus that bound.
+- **Current limit.** The output current is limited to between 21.9 and 32.1 mA over the three
+  corners and 40 seeds (ilim bench, extracted core), above the 16 mA that the pass device gives
+  at slow_cold, so the 10 mA range keeps its margin. A shorted VOUT draws a mean of 25.9 to
+  27.2 mA without sustained ringing, and the output returns to regulation 65 to 73 us after the
+  short is released (short bench, extracted core). In the first microseconds of a short, before
+  the limit takes hold, the input current peaks at 50.7 to 125.3 mA.
+- **Inrush.** During the supply ramp the limit holds the input current to at most 30.5 mA
+  (startup bench, extracted core) while the output capacitor charges. The battery and its wiring
+  must supply this for tens of microseconds.
 - **Noise.** The noise figures and the noise plot are small-signal estimates from .noise,
   because ngspice devices are silent in a transient.
 - **Output capacitor.** Only 1 uF with 10 mOhm ESR was simulated. Other values or ESRs move the

@@ -399,7 +399,7 @@ D16, P4 and P5 to the macro drawn whole. Neither is built yet, and both stand in
      - A cascode bias sourced into the sense node is amplified into the tail, 75 nA costing about
        0.54 uA.
      - A 20 nA bias, with XMT cut from ten units to nine.
-     - row iq (iq bench, at most the 3.66 uA of the previous design at tt)
+     - iq bench at tt (3.63 uA in the CI run, against 3.66 uA before the cascode)
    * - P4
      - A stability break at SENSE hides the adaptive loop's margin.
      - The regulator lists the drawn core and divider as leaves, with the break at the straps.

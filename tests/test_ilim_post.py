@@ -58,6 +58,19 @@ def test_a_fold_at_the_fall_is_interpolated_across_the_jump():
     assert ilim_post.fall_current(load, vout) == pytest.approx(26e-3 - share * 1e-3)
 
 
+def test_an_output_fallen_at_the_first_point_gives_that_current():
+    load = np.array([5.49e-3, 5.50e-3, 5.51e-3])
+    vout = np.array([0.405, 0.404, 0.403])
+    assert ilim_post.fall_current(load, vout) == pytest.approx(5.49e-3)
+
+
+def test_an_output_fallen_above_the_start_load_is_refused():
+    load = np.array([12e-3, 20e-3, 30e-3])
+    vout = np.array([0.9, 0.8, 0.7])
+    with pytest.raises(measure.MeasureError, match="not at 10 mA"):
+        ilim_post.fall_current(load, vout)
+
+
 @pytest.mark.parametrize("case", ["not_10_ma", "not_regulating", "never_falls", "load_turns_back", "one_point"])
 def test_a_sweep_that_cannot_give_a_fall_is_refused(case):
     load = np.array([10e-3, 20e-3, 30e-3, 40e-3])

@@ -34,70 +34,65 @@ the last .ci/run (`signoff run signoff/kaylo.toml` and `signoff run signoff/kayl
 the corners of the specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.5 V, -20 C; fast_hot: ff,
 2.0 V, 85 C). The netlist column says what was simulated. "Extracted core" is the drawn core as
 extracted by Magic and reduced by layout/extracted.py, with the divider, its trim tree and the
-top-level wires as schematic; signoff's own table calls these rows "met on the schematic",
-because the divider has no layout.
+top-level wires as schematic.
 
 | Row | Figure | Limit | Worst | Margin | Where | Run | Netlist |
 |---|---|---|---|---|---|---|---|
-| function_tt | untrimmed output error, code 16, worst load | at most 36 mV | 5.51 mV | 30.5 mV | tt | reg | extracted core |
-| function | the same at every corner | at most 36 mV | 5.70 mV | 30.3 mV | fast_hot | reg | extracted core |
-| vout_trimmed | trimmed output error over 1.5 to 2.0 V, -20 to 85 C, 10 uA to 10 mA | at most 15 mV | 4.77 mV | 10.2 mV | tt, sample 31 | trim, 40 samples a corner | extracted core |
-| offset_sigma | OTA input offset sigma in the closed loop at 1 mA | at most 4 mV | 1.36 mV | 2.64 mV | tt | offset, 40 samples | extracted core |
-| phase_margin | phase margin, both loops closed | at least 45 deg | 68.7 deg | 23.7 deg | fast_hot, 10 mA, sample 22 | stab, 3 loads, 40 samples a corner | extracted core |
-| core_phase_margin | the same around the core alone | at least 45 deg | 69.6 deg | 24.6 deg | fast_hot, 10 mA | stab, 3 loads, no samples | extracted core |
-| undershoot | 10 uA to 10 mA step, 100 ns edges | at most 60 mV | 38.8 mV | 21.2 mV | slow_cold | step | extracted core |
-| psrr | supply rejection at 1 kHz, 10 uA | at least 40 dB | 61.2 dB | 21.2 dB | slow_cold | psrr | extracted core |
-| startup | settling after a 100 us supply ramp | at most 1000 us | 114.5 us | 885 us | slow_cold | startup | extracted core |
-| iq | quiescent current at 10 uA load | at most 5 uA | 3.66 uA | 1.34 uA | tt | iq | extracted core |
-| model_match | model against transistors, same code, worst of 10 uA, 1 mA and 10 mA | at most 1.5 mV | 0.0006 mV | 1.499 mV | tt | model | model against extracted core |
-| noise (stretch) | output noise, 10 Hz to 100 kHz, 1 mA, from .noise | at most 60 uVrms | 36.3 uVrms | 23.7 uVrms | fast_hot | noise | extracted core |
+| function_tt | untrimmed output error, code 16, worst load | at most 36 mV | 5.76 mV | 30.2 mV | tt | reg | extracted core |
+| function | the same at every corner | at most 36 mV | 6.33 mV | 29.7 mV | slow_cold | reg | extracted core |
+| vout_trimmed | trimmed output error over 1.5 to 2.0 V, -20 to 85 C, 10 uA to 10 mA | at most 15 mV | 5.99 mV | 9.0 mV | tt, sample 26 | trim, 40 samples a corner | extracted core |
+| offset_sigma | OTA input offset sigma in the closed loop at 1 mA | at most 4 mV | 1.39 mV | 2.61 mV | tt | offset, 40 samples | extracted core |
+| phase_margin | phase margin, both loops closed | at least 45 deg | 67.9 deg | 22.9 deg | fast_hot, 10 mA, sample 9 | stab, 3 loads, 40 samples a corner | extracted core |
+| core_phase_margin | the same around the core alone | at least 45 deg | 69.0 deg | 24.0 deg | fast_hot, 10 mA | stab, 3 loads, no samples | extracted core |
+| undershoot | 10 uA to 10 mA step, 100 ns edges | at most 60 mV | 41.7 mV | 18.3 mV | slow_cold | step | extracted core |
+| psrr | supply rejection at 1 kHz, 10 uA | at least 40 dB | 61.1 dB | 21.1 dB | slow_cold | psrr | extracted core |
+| startup | settling after a 100 us supply ramp | at most 1000 us | 150.1 us | 850 us | slow_cold | startup | extracted core |
+| iq | quiescent current at 10 uA load | at most 5 uA | 3.63 uA | 1.37 uA | tt | iq | extracted core |
+| model_match | model against transistors, same code, worst of 10 uA, 1 mA and 10 mA | at most 1.5 mV | 0.0031 mV | 1.497 mV | tt | model | model against extracted core |
+| noise (stretch) | output noise, 10 Hz to 100 kHz, 1 mA, from .noise | at most 60 uVrms | 36.2 uVrms | 23.8 uVrms | fast_hot | noise | extracted core |
 | trim_yield (stretch) | model dies of 1000 within 10 mV after trim | at least 99 % | 100 % | 1 % | every corner | model | model |
 
 The project holds these rows of its own:
 
 | Row | Figure | Bound | Worst | Where | Run | Netlist |
 |---|---|---|---|---|---|---|
-| gain_margin | gain margin, both loops closed | at least 10 dB | 12.16 dB | fast_hot, 10 mA, sample 1 | stab, 3 loads, 40 samples a corner | extracted core |
-| startup_final | end of start-up from the regulated point | at most 10 mV | 0.0015 mV | tt | startup | extracted core |
-| startup_regulated | regulated point of the start-up bench from 1.200 V | at most 36 mV | 5.70 mV | fast_hot | startup | extracted core |
-| dropout (stretch) | VIN - VOUT at 10 mA where VOUT has fallen 1 % | at most 300 mV | 92.2 mV | slow_cold | dropout | extracted core |
-| dropout_iq (stretch) | quiescent current at 1.3 V, 10 uA | at most 5 uA | 3.90 uA | fast_hot | dropout | extracted core |
+| gain_margin | gain margin, both loops closed | at least 10 dB | 11.42 dB | fast_hot, 10 mA, sample 15 | stab, 3 loads, 40 samples a corner | extracted core |
+| startup_final | end of start-up from the regulated point | at most 10 mV | 0.00001 mV | slow_cold | startup | extracted core |
+| startup_regulated | regulated point of the start-up bench from 1.200 V | at most 36 mV | 6.32 mV | slow_cold | startup | extracted core |
+| ilim_ma | current limit, the worse of the 10 % fall and the current into VOUT at ground | 15 to 40 mA | 21.9 mA (highest 32.1 mA) | tt, sample 36 | ilim, 40 samples a corner | extracted core |
+| ilim_ripple_pct | peak to peak of the limited current over its mean, VOUT shorted through 0.1 Ohm | at most 5 % | 0.0056 % | slow_cold | short | extracted core |
+| recover_us | release of the short to within 10 mV of regulation | at most 1000 us | 72.8 us | slow_cold | short | extracted core |
+| ilim_pm_deg | phase margin of the limit loop with VOUT shorted | at least 45 deg | 147.7 deg | fast_hot | ilim_loop | extracted core |
+| peak_iin_ma | peak input current of the start-up ramp | at most 40 mA | 30.5 mA | fast_hot | startup | extracted core |
+| iq_dropout | input current less the load at 10 uA, worst from 1.5 V down to 1.1 V | at most 25 uA | 18.4 uA | fast_hot | dropout | extracted core |
+| iq_dropout_rise | at 10 mA, the rise of input current less the load over its 1.5 V value | at most 25 uA | 1.63 uA | slow_cold | dropout | extracted core |
+| dropout (stretch) | VIN - VOUT at 10 mA where VOUT has fallen 1 % | at most 300 mV | 138.1 mV | fast_hot | dropout | extracted core |
+| dropout_iq (stretch) | quiescent current at 1.3 V, 10 uA | at most 5 uA | 3.88 uA | fast_hot | dropout | extracted core |
 | core_latchup | N+ areas with a part beyond 20 um of a substrate tie (LU.b) | 0 | 0 | | rules | drawn core |
 | core_wide_space | spaces below the wide-metal rules | 0 | 0 | | rules | drawn core |
+| core_mirror_offset | worst distance between the finger centroids of a ratioed mirror's diode and output | at most 0.5 um | 0 um | | centroids | drawn core |
 
-The core passed the kit's DRC deck and LVS in signoff/kaylo_core.toml, which ended SIGNOFF PASS in
-that run. The core as drawn now, with the current limit, matches with 51 devices and 10 ports. The
-adaptive loop's return ratio at the main loop's crossover is at most 0.24 over every stab run. The
-start-up bench also prints the peak supply current during the ramp, 60.8 mA at tt, 45.2 mA at
-slow_cold and 58.1 mA at fast_hot. After the load step the output recovers to within 1 mV in 32.6
-to 51.6 us, and the overshoot after the step down is at most 1.19 mV. Two of the 360 stab runs (tt
-sample 15 and slow_cold sample 29, 10 mA) reached their operating point only through the 2 ms
-transient fallback, which the benches accept once the output regulates.
+The core passes the kit's DRC deck and LVS (41 devices and 10 ports match) in
+signoff/kaylo_core.toml. The start-up peak input current was 45 to 61 mA before the current limit,
+and a shorted VOUT drew 144.5 mA at tt. With the limit the short bench holds a mean of 25.9 to 27.2 mA
+(ilim_mean_ma), and the output recovers 65 to 73 us after the short is released. In the first
+microseconds of the short, before the limit takes hold, the input current peaks at 50.7 mA
+(slow_cold) to 125.3 mA (fast_hot). No row bounds that peak.
+The dropout rose from 92 mV to 123 to 138 mV with the cascode in the sense path.
 
-The three planted faults are caught: tests/faults/ota_output_mirror.patch (an OTA output mirror
-on the wrong diode, made in the schematic and the layout alike) by function_tt (986 mV),
+Four planted faults are judged by the sign-off runs: tests/faults/ota_output_mirror.patch (an
+OTA output mirror on the wrong diode, in the schematic and the layout alike) by function_tt,
 tests/faults/sense_copy_on_vg.patch (the sense device drawn as a copy of Mb, drain on VG) by LVS,
-and tests/faults/divider_sense_before_wire.patch (the divider sensing VOUT on the core's side of
-the 0.2 Ohm bus) by model_match (2.0 mV), which no function row can see. A fourth planted
+tests/faults/divider_sense_before_wire.patch (the divider sensing VOUT on the core's side of the
+0.2 Ohm bus) by model_match, and tests/faults/ilim_threshold_fingers.patch (the limit's XMR with
+18 fingers instead of 180, in the schematic and the layout alike) by ilim_ma. A fifth planted
 patch, the divider's taps numbered from the bottom of the string, is applied by
 tests/test_divider_fault.py, where the model's yield falls below 50 %. It has no fault entry,
-because trim_yield is a stretch row and a fault check judges no stretch row. A planted fault added
-since that run, tests/faults/ilim_threshold_fingers.patch (the limit's XMR with 18 fingers instead
-of 180, in the schematic and the layout alike), is aimed at ilim_ma. Below 1.5 V the
-quiescent current still runs away (up to 162 uA near 1.25 V at 10 mA, tt), which is listed in
-signoff/pending.
+because trim_yield is a stretch row and a fault check judges no stretch row.
 
-The model bench also prints the model's noise beside the transistors' .noise figure at 1 mA,
-35.2 against 35.9 uVrms at tt, 34.1 against 34.8 at slow_cold and 35.5 against 36.3 at fast_hot.
-Both are estimates from .noise. Its offset spread comes from OTA block runs (sigma 1.93 mV at tt,
-30 seeds) and is wider than the closed-loop figure of offset_sigma (1.36 mV, 40 seeds), so the
-yield is the more pessimistic of the two. Offset runs on the schematic gave 1.76 and 1.35 mV and
-on the extracted core 1.36 and 1.44 mV for two sets of 40 seeds, so the difference between
-netlists lies within the spread of 40 draws.
-
-The whole of .ci/run took 520 s on 8 cores and 3,466 CPU seconds (user and system), within the
-3,600 CPU seconds budgeted for the sign-off with its planted faults. `signoff run
-signoff/kaylo.toml` and `signoff run signoff/kaylo_core.toml` both end SIGNOFF PASS.
+Some operating points still come from ngspice's 2 ms transient fallback (the notes of the
+sign-off run name the benches), which the posts accept only once the output regulates. The CPU
+time of the CI run is in doc/records.rst.
 
 ## Pins
 
@@ -249,7 +244,10 @@ The benches share fixture.inc (reference through 10 kOhm, 100 nA bias referred t
 decades above 10 uA that gives way below 0.4 V) and ramp.inc (a supply ramp with a corner every
 1 us, which bounds the time step). Each operating point that fails Newton iteration, gmin and
 source stepping falls back to a 2 ms transient, and a post script refuses any run whose operating
-point came from a shorter transient or does not regulate.
+point came from a shorter transient or does not regulate. Every run puts 1e15 Ohm from each node
+to ground (ngspice's rshunt, 2 fA at 2 V), without which that fallback stalled at -20 C and at
+10 mA for some draws. The trim bench solves its trim point a second time from the node voltages
+of the first and starts every sweep from the same hints.
 
 ## Production trim
 
@@ -266,8 +264,8 @@ equal to the input. The file is read as UTF-8, with or without a byte-order mark
 
 ## Open items
 
-signoff/pending lists what is not built or not met, and .ci/run prints it. The adaptive tail is
-not yet bounded below the specification's 1.5 V floor: a resistor in XM9B's drain starved the tail
-at slow_cold, and a cascode that held the drain near VOUT bounded it but left trim and stab draws
-at fast_hot without an operating point (doc/failures.rst, "Adaptive tail in dropout"). The
-specification's later capless variant is not started.
+signoff/pending lists what is not built or not met, and .ci/run prints it. The model still
+answers only on its sampled grid, and the benches still need the repairs of the design review
+(D9 to D14 of doc/design_review.rst). Only the core is drawn. The divider, the trim tree, CFF,
+the straps and the macro's pins are not, and the quiescent current is above the product's
+3.0 uA target. The specification's later capless variant is not started.
