@@ -229,6 +229,16 @@ the 10 % fall. At slow_cold the limit folds back at the fall itself, so the last
 it is lower than the one before, and the post refused a valid sweep. The rise is now required
 up to the point before the fall (tests/test_ilim_post.py holds a folded sweep).
 
+Planted limit fault judged as no value
+--------------------------------------
+
+The first CI run with tests/faults/ilim_threshold_fingers.patch (XMR with 18 fingers) did not
+count the fault as caught. With the threshold near 2.5 mA the output cannot carry the sweep's
+10 mA start, the bench's sink gives way at 0.40 V and 5.5 mA, and the ilim post refused the
+sweep because it did not start at 10 mA, so all 120 runs gave no value instead of a failing
+figure. An output already 10 % below nominal at the first point now gives that point's current
+as the fall current, an upper bound that fails the row (tests/test_ilim_post.py).
+
 Drawn core against the kit's rules
 ----------------------------------
 

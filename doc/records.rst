@@ -91,3 +91,111 @@ tt, slow_cold and fast_hot) and the ratio spread from the same runs of the divid
 Every worst point lies at the low supply, the hot end and full load, where the input error and
 the line term add. The line term is one chord a temperature taken at 1 mA, and against the
 regulator it is up to 0.11 mV off at VOUT at 10 uA and 10 mA between 1.5 and 1.8 V.
+
+CPU time of the CI run
+----------------------
+
+The last .ci/run on a clean clone with an empty HOME took 1,191 s on 8 cores, with 6,512 CPU
+seconds of user time and 123 of system time for all that it ran (pytest, the core drawn and
+extracted, and both sign-off runs with their planted faults). Both configurations ended SIGNOFF
+PASS. .ci/run prints the tables below with kaylo/cpu_table.py, which takes each run's time from
+the first to the last file it wrote. Each run is one single-threaded ngspice process or a script
+around one, but eight ran at once, so the seconds are wall time under load rather than CPU time.
+They compare benches within the run. The planted faults (420 s in kaylo, 4 s in kaylo_core) run
+outside these tables.
+
+signoff/kaylo.toml:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds
+     - Seconds a run
+   * - stab
+     - 360
+     - 2854
+     - 7.9
+   * - ilim
+     - 120
+     - 1684
+     - 14.0
+   * - trim
+     - 120
+     - 676
+     - 5.6
+   * - offset
+     - 40
+     - 121
+     - 3.0
+   * - model
+     - 3
+     - 100
+     - 33.5
+   * - short
+     - 3
+     - 53
+     - 17.8
+   * - startup
+     - 3
+     - 37
+     - 12.3
+   * - ilim_loop
+     - 3
+     - 30
+     - 9.9
+   * - noise
+     - 3
+     - 25
+     - 8.3
+   * - dropout
+     - 3
+     - 19
+     - 6.3
+   * - step
+     - 3
+     - 10
+     - 3.3
+   * - iq
+     - 1
+     - 4
+     - 4.2
+   * - reg
+     - 3
+     - 4
+     - 1.2
+   * - psrr
+     - 3
+     - 4
+     - 1.2
+   * - all
+     - 668
+     - 5621
+     -
+
+signoff/kaylo_core.toml:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds
+     - Seconds a run
+   * - stab
+     - 9
+     - 75
+     - 8.4
+   * - rules
+     - 3
+     - 32
+     - 10.5
+   * - centroids
+     - 3
+     - 4
+     - 1.4
+   * - all
+     - 15
+     - 111
+     -

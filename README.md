@@ -81,11 +81,12 @@ microseconds of the short, before the limit takes hold, the input current peaks 
 The dropout rose from 92 mV to 123 to 138 mV with the cascode in the sense path.
 
 Four planted faults are judged by the sign-off runs: tests/faults/ota_output_mirror.patch (an
-OTA output mirror on the wrong diode, in the schematic and the layout alike) by function_tt,
-tests/faults/sense_copy_on_vg.patch (the sense device drawn as a copy of Mb, drain on VG) by LVS,
-tests/faults/divider_sense_before_wire.patch (the divider sensing VOUT on the core's side of the
-0.2 Ohm bus) by model_match, and tests/faults/ilim_threshold_fingers.patch (the limit's XMR with
-18 fingers instead of 180, in the schematic and the layout alike) by ilim_ma. A fifth planted
+OTA output mirror on the wrong diode, in the schematic and the layout alike) by function_tt
+(992 mV), tests/faults/sense_copy_on_vg.patch (the sense device drawn as a copy of Mb, drain on
+VG) by LVS, tests/faults/divider_sense_before_wire.patch (the divider sensing VOUT on the core's
+side of the 0.2 Ohm bus) by model_match (2.0 mV), and tests/faults/ilim_threshold_fingers.patch
+(the limit's XMR with 18 fingers instead of 180, in the schematic and the layout alike) by
+ilim_ma (4.7 to 6.8 mA over the 120 draws). A fifth planted
 patch, the divider's taps numbered from the bottom of the string, is applied by
 tests/test_divider_fault.py, where the model's yield falls below 50 %. It has no fault entry,
 because trim_yield is a stretch row and a fault check judges no stretch row.
@@ -217,27 +218,26 @@ stay out of the sign-off run.
 
 ## Benches
 
-CPU time of one `signoff sim` run at tt on this machine, single-threaded ngspice, with the
-extracted core. The whole CI run's time is given under Results.
+The seconds of each bench in the last CI run are in doc/records.rst.
 
-| Bench | What it runs | Prints | CPU |
-|---|---|---|---|
-| reg | dc sweep of the load from 10 uA to 10 mA at code 16 | vout_err_mv, the three outputs, load regulation | 5.1 s |
-| trim | trim point at 1 mA, 27 C, 1.8 V; the production trim; the chosen code over 1.5 and 2.0 V, -20, 27 and 85 C and the three loads, along one path a temperature | vout_err_mv, trim_code | 11.6 s |
-| offset | operating point at 1 mA | vos_mv, V(FB) - V(VREF) | 5.1 s |
-| stab | kaylo_core opened between OUT and VG (double injection) and between ADAPT and TAIL (current injection), at the load of `--at iload` | pm_deg, gm_db, t_abl, fc_khz | 4.2 s a load |
-| step | 10 uA to 10 mA and back, 100 ns edges, 60 us at 10 mA | undershoot_mv, overshoot_mv from the level before the step, recovery to 1 mV after each edge | 6.9 s |
-| psrr | AC on VIN at 10 uA | psrr_db, also at 100 Hz and 100 kHz | 4.9 s |
-| iq | 100 us supply ramp into 120 kOhm, mean input current over the last 0.5 ms of 3 ms | iq_ua | 8.0 s |
-| startup | 100 us supply ramp into 120 kOhm and into 120 Ohm, 2 ms each | settle_us, final_err_mv, op_err_mv, peak_iin_ma | 11.8 s |
-| noise | .noise at 1 mA, 10 Hz to 100 kHz | vn_uvrms | 6.3 s |
-| dropout | VIN from 1.5 V down to 1.1 V at 10 uA and 10 mA | dropout_mv, iq_1v3_ua, iq_dropout_ua, iq_dropout_rise_ua | 7.1 s |
-| ilim | dc sweep of the load from 10 mA up to 400 mA, then VOUT held at ground through 1 mOhm | ilim_ma, the worse of ilim_fall_ma (output 10 % below its 10 mA value) and ilim_short_ma | 4.6 s |
-| short | 0.1 Ohm bench switch on VOUT at 10 mA for 200 us, then released, 1.05 ms after | ilim_ripple_pct, recover_us, ilim_mean_ma, peak_iin_ma | 13.0 s |
-| ilim_loop | kaylo_core with VOUT shorted through 0.1 Ohm, opened between ADAPT and TAIL (double injection) | ilim_pm_deg, ilim_fc_khz, ilim_dc_gain_db | 3.6 s |
-| model | block runs at three temperatures, 30 mismatch runs, the regulator at three loads and its .noise, 1000 model dies through the trim | match_mv, yield_pct, noise_model_uvrms, noise_tran_uvrms | 29 s |
-| rules (core) | LU.b and wide-metal spacing on the GDS | lub_violations, wide_space_violations | under 3 s |
-| centroids (core) | finger centroids of every device on the GDS, its nets named by matching the schematic | mirror_offset_um | about 1 s |
+| Bench | What it runs | Prints |
+|---|---|---|
+| reg | dc sweep of the load from 10 uA to 10 mA at code 16 | vout_err_mv, the three outputs, load regulation |
+| trim | trim point at 1 mA, 27 C, 1.8 V; the production trim; the chosen code over 1.5 and 2.0 V, -20, 27 and 85 C and the three loads, along one path a temperature | vout_err_mv, trim_code |
+| offset | operating point at 1 mA | vos_mv, V(FB) - V(VREF) |
+| stab | kaylo_core opened between OUT and VG (double injection) and between ADAPT and TAIL (current injection), at the load of `--at iload` | pm_deg, gm_db, t_abl, fc_khz |
+| step | 10 uA to 10 mA and back, 100 ns edges, 60 us at 10 mA | undershoot_mv, overshoot_mv from the level before the step, recovery to 1 mV after each edge |
+| psrr | AC on VIN at 10 uA | psrr_db, also at 100 Hz and 100 kHz |
+| iq | 100 us supply ramp into 120 kOhm, mean input current over the last 0.5 ms of 3 ms | iq_ua |
+| startup | 100 us supply ramp into 120 kOhm and into 120 Ohm, 2 ms each | settle_us, final_err_mv, op_err_mv, peak_iin_ma |
+| noise | .noise at 1 mA, 10 Hz to 100 kHz | vn_uvrms |
+| dropout | VIN from 1.5 V down to 1.1 V at 10 uA and 10 mA | dropout_mv, iq_1v3_ua, iq_dropout_ua, iq_dropout_rise_ua |
+| ilim | dc sweep of the load from 10 mA up to 400 mA, then VOUT held at ground through 1 mOhm | ilim_ma, the worse of ilim_fall_ma (output 10 % below its 10 mA value) and ilim_short_ma |
+| short | 0.1 Ohm bench switch on VOUT at 10 mA for 200 us, then released, 1.05 ms after | ilim_ripple_pct, recover_us, ilim_mean_ma, peak_iin_ma |
+| ilim_loop | kaylo_core with VOUT shorted through 0.1 Ohm, opened between ADAPT and TAIL (double injection) | ilim_pm_deg, ilim_fc_khz, ilim_dc_gain_db |
+| model | block runs at three temperatures, 30 mismatch runs, the regulator at three loads and its .noise, 1000 model dies through the trim | match_mv, yield_pct, noise_model_uvrms, noise_tran_uvrms |
+| rules (core) | LU.b and wide-metal spacing on the GDS | lub_violations, wide_space_violations |
+| centroids (core) | finger centroids of every device on the GDS, its nets named by matching the schematic | mirror_offset_um |
 
 The benches share fixture.inc (reference through 10 kOhm, 100 nA bias referred to VIN with
 200 MOhm, TRIM pins from VIN through 10 kOhm, 1 uF with 10 mOhm on VOUT), load.inc (a load set in
