@@ -204,8 +204,8 @@ With the cascode and the limit in the core, a sign-off rehearsal on the schemati
 draws and the short bench at slow_cold. Newton iteration, gmin stepping, source stepping and
 the 2 ms transient all failed, the last with the time step too small on a node of the divider
 string near ground. A regulating solution exists at each of these points. Raising ngspice's
-Newton limit (itl1=1000) rescued the trim draws but doubled the time of every run that needs
-gmin stepping. A 1e15 Ohm shunt on every node (rshunt, 2 fA at 2 V against 10 nA in the weakest
+Newton limit (itl1=1000) rescued the trim draws but slowed every run that needs gmin stepping
+(stab 9.4 s a run against 6.0 s in the same partial rehearsal with eight runs at once). A 1e15 Ohm shunt on every node (rshunt, 2 fA at 2 V against 10 nA in the weakest
 branch) lets the transient fallback finish at each failed point, so both configurations set it
 for every run and keep ngspice's default Newton limit.
 
