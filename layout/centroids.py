@@ -7,6 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from rules import LayoutError, load
+
 # LAYERS (the kit's layer map, drawing purpose)
 ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
@@ -85,21 +87,6 @@ def merge(netlist, circuit):
 
 
 # LAYOUT
-def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise MeasureError(f"{path}: not a readable layout ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise MeasureError(f"{path}: expected one top cell, found {len(tops)}")
-    return layout, tops[0]
-
-
 def extract(layout, top):
     """Flat netlist of the layout, a device a finger, with nets named by the metal labels."""
     def region(layer):
@@ -269,7 +256,7 @@ def main(argv=None):
     try:
         devices = fingers_by_device(args.gds, args.schematic, args.netlist)
         offsets = mirror_offsets(devices, args.mirror)
-    except MeasureError as error:
+    except (MeasureError, LayoutError) as error:
         print(f"centroids: {error}", file=sys.stderr)
         return 1
 

@@ -199,7 +199,10 @@ class Canvas:
     def cuts(self, index, x1, y1, x2, y2):
         """Fill a box with the cuts between metal index and index + 1."""
         name, size, space, below, above = CUTS[index]
-        margin = max(below, above)
+        self.array(name, size, space, max(below, above), x1, y1, x2, y2)
+
+    def array(self, name, size, space, margin, x1, y1, x2, y2):
+        """As many square cuts as fit in a box with a margin, centred in it."""
         x1, x2 = sorted((x1, x2))
         y1, y2 = sorted((y1, y2))
         count_x = max(1, int((x2 - x1 - 2 * margin + space) // (size + space) + 1e-9))
@@ -348,18 +351,7 @@ class Canvas:
             self.box("psd", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
         else:
             self.box("nwell", x1 - 0.62, y1 - 0.62, x2 + 0.62, y2 + 0.62)
-        size, space, margin = 0.16, 0.2, 0.1
-        count_x = max(1, int((x2 - x1 - 2 * margin + space) // (size + space) + 1e-9))
-        count_y = max(1, int((y2 - y1 - 2 * margin + space) // (size + space) + 1e-9))
-        span_x = count_x * size + (count_x - 1) * space
-        span_y = count_y * size + (count_y - 1) * space
-        left = (x1 + x2 - span_x) / 2
-        bottom = (y1 + y2 - span_y) / 2
-        for i in range(count_x):
-            for j in range(count_y):
-                x = left + i * (size + space)
-                y = bottom + j * (size + space)
-                self.box("cont", x, y, x + size, y + size)
+        self.array("cont", 0.16, 0.2, 0.1, x1, y1, x2, y2)
         self.box("metal1", x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
 
     def ring(self, kind, x1, y1, x2, y2, width):
