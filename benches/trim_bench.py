@@ -171,43 +171,33 @@ def pick_code(folder, die, vout):
     return int(row["code"]), ""
 
 
-def sweep_lines(end):
-    """One dc sweep a temperature, each from the hinted operating point at its first point."""
-    lines, names = [], []
+def sweep(folder, header, netlist, code):
+    """Repeat the trim point, then walk the path at each temperature at the chosen code."""
+    lines = trim_point_lines("repeat") + [f"alterparam code = {code}", "reset", "set wr_singlescale", "set wr_vecnames"]
+    end = path_positions()[-1]
+    names = []
     for temp in SWEEP_TEMP_C:
         name = f"sweep_{len(names)}"
-        lines += [f"option temp = {temp}", f"dc VPATH 0 {end:g} {PATH_STEP:g}", f"wrdata {name}.txt v(vout)"]
+        lines += [
+            f"option temp = {temp}",
+            f"dc VPATH 0 {end:g} {PATH_STEP:g}",
+            f"wrdata {name}.txt v(vout)",
+        ]
         names.append((name, temp))
-    return lines, names
+    simulate(folder, "sweep", header, netlist, lines, "hints.inc")
 
-
-def sweep_blocks(folder, names):
-    blocks = {}
+    points = []
     for name, temp in names:
         try:
             table = measure.read_wrdata(folder / f"{name}.txt")
         except (OSError, measure.MeasureError) as error:
             raise SimulationError(str(error)) from None
-        blocks[temp] = (table["v-sweep"].real, table["v(vout)"].real)
-    return blocks
-
-
-def sweep(folder, header, netlist, code):
-    """Repeat the trim point, then walk the path at each temperature at the chosen code."""
-    start = trim_point_lines("repeat") + [f"alterparam code = {code}", "reset", "set wr_singlescale", "set wr_vecnames"]
-    end = path_positions()[-1]
-    lines, names = sweep_lines(end)
-    simulate(folder, "sweep", header, netlist, start + lines, "hints.inc")
-    blocks = sweep_blocks(folder, names)
-
-    points = []
-    for temp in SWEEP_TEMP_C:
-        position, vout = blocks[temp]
+        position = table["v-sweep"].real
         for place, (vin, decade) in zip(path_positions()[1:], PATH[1:]):
             found = abs(position - place) < PATH_STEP / 10
             if found.sum() != 1:
-                raise SimulationError(f"the {temp:g} C sweep has no single point at {vin} V and load decade {decade}")
-            points.append((temp, vin, 10e-6 * 10**decade, float(vout[found][0])))
+                raise SimulationError(f"{name}.txt has no single point at {vin} V and load decade {decade}")
+            points.append((temp, vin, 10e-6 * 10**decade, float(table["v(vout)"][found][0].real)))
     return reading(folder, "repeat"), points
 
 
