@@ -1,5 +1,7 @@
 import os
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,7 +11,17 @@ KIT_PYTHON = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python
 for folder in (KIT_PYTHON, KIT_PYTHON / "pycell4klayout-api/source/python"):
     if str(folder) not in sys.path:
         sys.path.append(str(folder))
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+# KIT PCELL LIBRARY
+# Its import writes preprocessed modules into the temp folder under fixed names and deletes them,
+# so two builds at once remove each other's files. The import gets a temp folder of its own.
+_shared_temp = tempfile.tempdir
+tempfile.tempdir = tempfile.mkdtemp(prefix="kaylo-pcells-")
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = _shared_temp
 
 # LAYERS (the kit's layer map)
 LAYER = {
