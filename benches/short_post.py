@@ -21,6 +21,9 @@ RELEASE_GUARD_S = 1e-6
 RECOVERY_BAND_V = 0.010
 # A run that ends sooner could print a missing recovery as a figure below the start-up limit.
 LEAST_AFTER_RELEASE_S = 1e-3
+# Before the limit takes hold the input current overshoots; its time above the top of ilim_ma's
+# window is printed for the datasheet.
+INPUT_LEVEL_A = 40e-3
 
 
 def switch_times(time, control):
@@ -40,7 +43,8 @@ def switch_times(time, control):
 
 def short_figures(time, vout, short_current, supply_current, control):
     """Mean limited current (A), its ripple (peak to peak over mean), the recovery after the release
-    (s, None where the output never returns) and the peak input current (A)."""
+    (s, None where the output never returns), the peak input current (A) and the time it spends
+    above INPUT_LEVEL_A (s)."""
     time = np.asarray(time, dtype=float)
     vout = np.asarray(vout, dtype=float)
     short_current = np.asarray(short_current, dtype=float)
@@ -67,6 +71,7 @@ def short_figures(time, vout, short_current, supply_current, control):
         "ripple": float(np.max(held) - np.min(held)) / mean,
         "recovery": None if settled is None else settled - opened,
         "peak_input": float(np.max(-np.asarray(supply_current, dtype=float))),
+        "input_above": measure.time_above(time, -np.asarray(supply_current, dtype=float), INPUT_LEVEL_A),
         "after_release": float(time[-1] - opened),
     }
 
@@ -90,6 +95,7 @@ def main():
         recovery = figures["after_release"]
     print(f"ilim_mean_ma = {figures['mean'] * 1e3:.4g}")
     print(f"peak_iin_ma = {figures['peak_input'] * 1e3:.4g}")
+    print(f"iin_over_40ma_us = {figures['input_above'] * 1e6:.4g}")
     print(f"ilim_ripple_pct = {figures['ripple'] * 100:.4g}")
     print(f"recover_us = {recovery * 1e6:.4g}")
     return 0

@@ -275,6 +275,25 @@ def mean_between(time, value, start, stop):
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / (2 * (stop - start)))
 
 
+def time_above(time, value, level):
+    """Total time during which value lies above level, with linear interpolation at the crossings."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) < 2 or time.shape != value.shape:
+        raise MeasureError("a waveform needs two or more points with one value each")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the time axis does not rise")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError("a value is not finite")
+    start, stop = value[:-1] - level, value[1:] - level
+    step = np.diff(time)
+    above = np.where((start > 0) & (stop > 0), step, 0.0)
+    crossing = (start > 0) != (stop > 0)
+    # the share of a crossing segment that lies above the level
+    share = np.where(start > 0, start, stop) / np.where(crossing, np.abs(start - stop), 1.0)
+    return float(np.sum(above) + np.sum(np.where(crossing, share * step, 0.0)))
+
+
 def undershoot(time, value, edge, stop, before=1e-6):
     """Drop below the level held just before edge, at its deepest between edge and stop (V)."""
     time = np.asarray(time, dtype=float)

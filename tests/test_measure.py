@@ -247,6 +247,36 @@ def test_undershoot_window_outside_the_run_is_refused(edge, stop):
         measure.undershoot(time, np.full_like(time, 1.2), edge, stop)
 
 
+def test_time_above_a_triangle():
+    # A triangle from 0 to 100 up and down over 2 s stays above 40 for 1.2 s; below is zero.
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 100.0, 0.0, 0.0])
+    assert measure.time_above(time, value, 40.0) == pytest.approx(1.2)
+    assert measure.time_above(time, -value, 40.0) == 0.0
+    assert measure.time_above(time, value, -40.0) == pytest.approx(3.0)
+
+
+def test_time_above_counts_every_pulse():
+    time = np.arange(7.0)
+    value = np.array([0.0, 50.0, 0.0, 0.0, 80.0, 80.0, 0.0])
+    assert measure.time_above(time, value, 40.0) == pytest.approx(0.4 + 0.5 + 1.0 + 0.5)
+
+
+@pytest.mark.parametrize("case", ["one_point", "mismatched", "time_backwards", "nan"])
+def test_time_above_refuses_a_garbled_waveform(case):
+    time, value = np.array([0.0, 1.0, 2.0]), np.array([0.0, 50.0, 0.0])
+    if case == "one_point":
+        time, value = time[:1], value[:1]
+    elif case == "mismatched":
+        value = value[:2]
+    elif case == "time_backwards":
+        time = np.array([0.0, 2.0, 1.0])
+    else:
+        value = np.array([0.0, math.nan, 0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.time_above(time, value, 40.0)
+
+
 # SUPPLY REJECTION
 AC_FREQ = np.logspace(1, 7, 61)
 

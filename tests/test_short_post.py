@@ -25,7 +25,7 @@ def control():
     return np.interp(TIME, [0, CLOSE, CLOSE + EDGE, RELEASE, RELEASE + EDGE], [0, 0, 1, 1, 0])
 
 
-def waveforms(limit=30e-3, ripple=1e-3, settled=REGULATED_V, level=REGULATED_V):
+def waveforms(limit=30e-3, ripple=1e-3, settled=REGULATED_V, level=REGULATED_V, overshoot=0.0):
     """A short that draws limit with a 20 kHz ripple of ripple peak to peak after a 100 mA spike
     that dies in 2 us, and an output that returns from ground to settled with RECOVERY_TAU_S."""
     shorted = (TIME > CLOSE) & (TIME <= RELEASE)
@@ -37,7 +37,7 @@ def waveforms(limit=30e-3, ripple=1e-3, settled=REGULATED_V, level=REGULATED_V):
     held = TIME[shorted] - CLOSE
     current[shorted] = limit + ripple / 2 * np.sin(2 * math.pi * 20e3 * held) + 100e-3 * np.exp(-held / 2e-6)
     supply = np.full(TIME.shape, -10e-3)
-    supply[shorted] = -limit - 0.5e-3
+    supply[shorted] = -limit - 0.5e-3 - overshoot * np.exp(-held / 2e-6)
     supply[np.argmin(np.abs(TIME - RELEASE - 1e-6))] = -45e-3
     return vout, current, supply
 
@@ -53,6 +53,14 @@ def test_known_short():
     assert result["ripple"] == pytest.approx(1e-3 / 30e-3, rel=0.01)
     assert result["recovery"] == pytest.approx(RECOVERY_TAU_S * math.log(REGULATED_V / 0.010), abs=0.2e-6)
     assert result["peak_input"] == pytest.approx(45e-3)
+
+
+def test_input_overshoot_above_40_ma():
+    # 30.5 mA plus 70 mA decaying in 2 us stays above 40 mA for 2 ln(70 / 9.5) us, and the 45 mA
+    # sample after the release, between two at 10 mA, adds 2 * 0.1 us * 5 / 35.
+    spike = 2 * 0.1e-6 * 5 / 35
+    assert figures()["input_above"] == pytest.approx(spike, rel=1e-3)
+    assert figures(overshoot=70e-3)["input_above"] == pytest.approx(2e-6 * math.log(70 / 9.5) + spike, abs=0.02e-6)
 
 
 def test_ripple_scales_with_the_limit():
@@ -116,6 +124,7 @@ def test_run_prints_its_figures(tmp_path, monkeypatch, capsys):
     assert result["ilim_ripple_pct"] == pytest.approx(100 / 30, rel=0.01)
     assert result["recover_us"] == pytest.approx(5 * math.log(REGULATED_V / 0.010), abs=0.2)
     assert result["peak_iin_ma"] == pytest.approx(45.0)
+    assert result["iin_over_40ma_us"] == pytest.approx(0.2 * 5 / 35, rel=1e-3)
 
 
 def test_run_without_a_return_prints_the_whole_window(tmp_path, monkeypatch, capsys):

@@ -61,6 +61,8 @@ PRINTED = (
     ("psrr", "psrr_100_db", "PSRR at 100 Hz, 10 uA", "dB"),
     ("psrr", "psrr_100k_db", "PSRR at 100 kHz, 10 uA", "dB"),
     ("startup", "peak_iin_ma", "Peak input current during the 100 us supply ramp", "mA"),
+    ("short", "peak_iin_ma", "Peak input current, output shorted from 10 mA", "mA"),
+    ("short", "iin_over_40ma_us", "Time above 40 mA of the input current, output shorted from 10 mA", "us"),
     ("dropout", "iq_max_full_ua", "Largest input less load current, 1.1 to 1.5 V, 10 mA", "uA"),
     ("dropout", "iq_max_light_ua", "Largest input less load current, 1.1 to 1.5 V, 10 uA", "uA"),
 )
@@ -623,6 +625,28 @@ def plot_startup(run, plt, path):
                    extra="the input current includes the charge of the 1 uF output capacitor"), path)
 
 
+def plot_short(run, plt, path):
+    short_post = load_module("short_post", ROOT / "benches" / "short_post.py")
+    figure, (current_axis, vout_axis) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
+    before, after = 2e-6, 20e-6
+    for corner in CORNERS:
+        table = measure.read_wrdata(run.file("short", corner, "short_run.txt"))
+        time = table["time"].real
+        closing, _, _ = short_post.switch_times(time, table["v(switch)"].real)
+        inside = (time >= closing - before) & (time <= closing + after)
+        shifted = 1e6 * (time[inside] - closing)
+        current_axis.plot(shifted, -1e3 * table["i(VSUP)"].real[inside], color=COLOURS[corner], label=corner)
+        vout_axis.plot(shifted, table["v(vout)"].real[inside], color=COLOURS[corner])
+    current_axis.axhline(1e3 * short_post.INPUT_LEVEL_A, color="0.4", linewidth=0.8, linestyle=":")
+    current_axis.set_ylabel("input current (mA)")
+    vout_axis.set_ylabel("VOUT (V)")
+    vout_axis.set_xlabel("time from the closing of the short (us)")
+    current_axis.legend(fontsize=8)
+    finish(figure, (current_axis, vout_axis), "Output shorted from 10 mA through 0.1 Ohm, first 20 us",
+           caption(run, "short", CORNERS, one_netlist(run, "short", CORNERS),
+                   extra="dotted: 40 mA, the top of the current limit's window"), path)
+
+
 def plot_noise(run, plt, path):
     figure, axis = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
@@ -714,6 +738,7 @@ DRAWINGS = {
     "psrr": plot_psrr,
     "step": plot_step,
     "startup": plot_startup,
+    "short": plot_short,
     "noise": plot_noise,
     "dropout": plot_dropout,
     "trim": plot_trim,
