@@ -333,3 +333,15 @@ Eighty antialiased trim curves (40 seeds at two loads) made a 101 kB PNG, so the
 the median with a band from the least to the greatest. The first point of 34 of the 360 trimmed
 sweeps, the trim point itself, lies 0.14 to 0.31 mV off the smooth curve, likely from an
 operating point converged only to reltol 1e-4, so the line plot leaves the 1 mA stretch out.
+
+Layout builds side by side
+--------------------------
+
+One clean-clone sign-off run ended SIGNOFF FAIL with every row met. signoff builds the planted
+faults of kaylo_core at once, and the kit's PCell library writes its preprocessed modules into the
+system temp folder under fixed names and deletes them after import, so one build removed the
+other's files and stopped with FileNotFoundError. Six builds of the core started at once here lost
+one. layout/draw.py now points the temp folder at a fresh one of its own for the import and
+removes it afterwards. tests/test_layout_builds.py draws the core three times at once in three
+scratch folders and requires three equal GDS files, and eight builds at once gave eight equal
+files.
