@@ -17,7 +17,7 @@ PAIR_W, PAIR_L = 4.0, 0.5           # finger of XM1A..XM2B
 MIRROR_W, MIRROR_L = 4.0, 2.0       # finger of XM4A..XM6B, two to a unit of the schematic
 SINK_W, SINK_L = 6.0, 3.0           # finger of XM7A and XM7B
 BIAS_W, BIAS_L = 4.0, 4.0           # finger of XMB (OTA), XMT and XMN
-ABL_W, ABL_L = 4.0, 1.0             # finger of XM8B, XM10S and XM10F
+ABL_W, ABL_L = 4.0, 1.0             # finger of XM8B, XM8R, XM10S and XM10F
 BIAS_FINGERS = {"T": 9, "B": 1, "N": 1}    # XMT, the OTA's XMB and XMN in the first bias row
 ABL_FINGERS = {"M": 10, "S": 17, "F": 3}   # XM8B, XM10S, XM10F
 LIMIT_W, LIMIT_L = 4.0, 1.0         # finger of XMR, XMD and XMK in kaylo_ilim
@@ -297,11 +297,15 @@ def abl_row():
         "S": nmos("GND", "ADAPT", "FILTER", ABL_W, ABL_L, 1),
         "F": nmos("GND", "ADAPT", "SENSE", ABL_W, ABL_L, 1),
         "M": nmos("GND", "SENSE", "SENSE", ABL_W, ABL_L, 1),
+        "R": nmos("GND", "CASC", "SENSE", ABL_W, ABL_L, 1),
         "D": ndummy(ABL_W, ABL_L, 1),
     }
     units = [ptap(ABL_W), ndummy(ABL_W, ABL_L, 1)]
     span = int(TAP_SPAN // (kinds["S"].width() + 0.3))
-    units += [kinds[c] if c != " " else ptap(ABL_W) for c in symmetric_order(ABL_FINGERS, span)]
+
+    # XM8R takes the dummy beside the middle, so the row keeps its width and every other finger its place
+    order = symmetric_order(ABL_FINGERS, span).replace("D", "R", 1)
+    units += [kinds[c] if c != " " else ptap(ABL_W) for c in order]
     return units + [ndummy(ABL_W, ABL_L, 1), ptap(ABL_W)]
 
 
@@ -346,7 +350,7 @@ def draw_analog(canvas, x0, y0, band):
     """
     first_bias, second_bias = bias_rows()
     stack = [
-        (abl_row(), ["SENSE", "FILTER"], ["GND", "SENSE", "ADAPT"], ""),
+        (abl_row(), ["SENSE", "FILTER"], ["GND", "SENSE", "ADAPT", "CASC"], ""),
         (first_bias, ["IBIAS"], ["GND", "TAIL", "IBIAS", "CASC"], ""),
         (second_bias, ["IBIAS"], ["GND", "TAIL", "IBIAS"], ""),
         (sink_row(), ["G7"], ["GND", "G7", "OUT"], ""),
@@ -442,7 +446,9 @@ def build():
     array, pass_right, pass_top, power_tracks, band = draw_pass_array(canvas, pass_x, floor)
     canvas.box("metal1", 0.1, 0.1, RING + TIE_WIDTH - 0.05, array[3] - 0.05)
     canvas.box("metal1", 0.1, 0.1, array[2] - 0.05, RING + TIE_WIDTH - 0.05)
-    analog_right, ota_top, analog_top = draw_analog(canvas, analog_x, RING + 3.0, band)
+    # The analog stack starts low enough that XM8R's CASC track in the ABL row leaves every
+    # row above, and the resistors over them, where they were drawn without it.
+    analog_right, ota_top, analog_top = draw_analog(canvas, analog_x, RING + 2.2, band)
 
     # RF is longer than the room right of the spines, so both resistors start over the spines,
     # above every row. Their terminal tracks start right of the VG spine, which every pass row's
