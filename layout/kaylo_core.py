@@ -17,7 +17,7 @@ PAIR_W, PAIR_L = 4.0, 0.5           # finger of XM1A..XM2B
 MIRROR_W, MIRROR_L = 4.0, 2.0       # finger of XM4A..XM6B, two to a unit of the schematic
 SINK_W, SINK_L = 6.0, 3.0           # finger of XM7A and XM7B
 BIAS_W, BIAS_L = 4.0, 4.0           # finger of XMB (OTA), XMT and XMN
-ABL_W, ABL_L = 4.0, 1.0             # finger of XM8B, XM8R, XM10S and XM10F
+ABL_W, ABL_L = 4.0, 1.0             # finger of XM8B, XM10S and XM10F
 BIAS_FINGERS = {"T": 9, "B": 1, "N": 1}    # XMT, the OTA's XMB and XMN in the first bias row
 ABL_FINGERS = {"M": 10, "S": 17, "F": 3}   # XM8B, XM10S, XM10F
 LIMIT_W, LIMIT_L = 4.0, 1.0         # finger of XMR, XMD and XMK in kaylo_ilim
@@ -297,7 +297,7 @@ def abl_row():
         "S": nmos("GND", "ADAPT", "FILTER", ABL_W, ABL_L, 1),
         "F": nmos("GND", "ADAPT", "SENSE", ABL_W, ABL_L, 1),
         "M": nmos("GND", "SENSE", "SENSE", ABL_W, ABL_L, 1),
-        "R": nmos("GND", "CASC", "SENSE", ABL_W, ABL_L, 1),
+        "R": nmos("GND", "CASC", "SENSE", ABL_W / 4, ABL_L, 1),     # XM8R
         "D": ndummy(ABL_W, ABL_L, 1),
     }
     units = [ptap(ABL_W), ndummy(ABL_W, ABL_L, 1)]
@@ -446,8 +446,8 @@ def build():
     array, pass_right, pass_top, power_tracks, band = draw_pass_array(canvas, pass_x, floor)
     canvas.box("metal1", 0.1, 0.1, RING + TIE_WIDTH - 0.05, array[3] - 0.05)
     canvas.box("metal1", 0.1, 0.1, array[2] - 0.05, RING + TIE_WIDTH - 0.05)
-    # The analog stack starts low enough that XM8R's CASC track in the ABL row leaves every
-    # row above, and the resistors over them, where they were drawn without it.
+    # The stack's foot also sets the resistors' height. With its foot 0.8 um higher, RG's VG
+    # terminal track came 0.13 um from the last pass row's VG gate track at the VG spine.
     analog_right, ota_top, analog_top = draw_analog(canvas, analog_x, RING + 2.2, band)
 
     # RF is longer than the room right of the spines, so both resistors start over the spines,

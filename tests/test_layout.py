@@ -104,12 +104,23 @@ def test_each_mirror_shares_one_centroid():
     assert counts == {"4a": 2, "4b": 6, "5a": 2, "5b": 6, "4c": 2, "5c": 2, "6a": 16, "6b": 16}
 
 
+ABL_TRACKS = ["GND", "SENSE", "ADAPT", "CASC"]
+
+
 def test_abl_centroids_together():
-    found = placed([(core.abl_row(), ["SENSE", "FILTER"], ["GND", "SENSE", "ADAPT"])])
+    found = placed([(core.abl_row(), ["SENSE", "FILTER"], ABL_TRACKS)])
     centre = centroid(found, [("SENSE", "SENSE")])
     pitch = core.ABL_L + 0.38 + 0.3 + 0.3
     for device in [("ADAPT", "FILTER"), ("ADAPT", "SENSE")]:
         assert abs(centroid(found, [device])[0] - centre[0]) < 0.1 * pitch
+
+
+def test_abl_row_holds_xm8r_as_one_quarter_finger():
+    found = placed([(core.abl_row(), ["SENSE", "FILTER"], ABL_TRACKS)])
+    counts = {key: sum(k == key for k, _, _, _ in found) for key in {k for k, _, _, _ in found}}
+    assert counts == {("SENSE", "SENSE"): 10, ("ADAPT", "FILTER"): 17, ("ADAPT", "SENSE"): 3, ("CASC", "SENSE"): 1}
+    xm8r = [area for key, _, _, area in found if key == ("CASC", "SENSE")]
+    assert xm8r == [pytest.approx(core.ABL_W / 4)]
 
 
 @pytest.mark.parametrize("counts", [
