@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met in simulation or in the layout checks, with its cause and the fix.
-Every simulated figure here comes from schematic runs of the named bench; none is extracted or
-from the model. The layout entries come from the kit's DRC deck and LVS run by signoff.
+Every simulated figure here comes from schematic runs of the named bench unless the entry says
+extracted; none is from the model. The layout entries come from the kit's DRC deck and LVS run
+by signoff.
 
 Pass device too small at slow_cold
 ----------------------------------
@@ -333,3 +334,33 @@ Eighty antialiased trim curves (40 seeds at two loads) made a 101 kB PNG, so the
 the median with a band from the least to the greatest. The first point of 34 of the 360 trimmed
 sweeps, the trim point itself, lies 0.14 to 0.31 mV off the smooth curve, likely from an
 operating point converged only to reltol 1e-4, so the line plot leaves the 1 mA stretch out.
+
+Cascode replica at full load
+----------------------------
+
+XMD, the replica that sets the gate of the sense cascode XMC, carried only XMN's 50 nA, while at
+10 mA each of XMC's ten units carries about 1 uA. XM9B's drain therefore sat 95 to 120 mV above
+VOUT at 10 mA, and the copy ratio fell to 0.923 of 1:1000 at slow_cold (0.987 at tt, 0.991 at
+fast_hot; copy bench, extracted core).
+
+- Attempt 1: XM8R, one 4/1 um finger of XM8B, sinks a tenth of the sense current from CASC, so
+  XMD runs at the density of each XMC unit plus 50 nA. The drain came within 5 mV of VOUT at
+  10 mA and the copy to 0.9975 or better. In dropout, however, the quiescent current rose from
+  18.4 to 29.5 uA at 10 uA load and its rise at 10 mA from 1.6 to 27.7 uA (fast_hot, dropout
+  bench, extracted), against 25 uA for both rows. The drain's offset at full load had been what held the copy, and with it
+  the tail, below XMP's current once XMP is in triode. At light load XMN still sets XMD's
+  density, the drain sits below VOUT, and XM8R lowers CASC further as the sense current grows.
+- Attempt 2 (schematic only): XMN taken off CASC as well. The density then matches at every
+  load, and the light-load current in dropout fell to 14.6 uA, but the rise at 10 mA stayed at
+  26.2 uA at fast_hot, because an exact copy keeps the tail at full strength in dropout. XMN is
+  also drawn in the bias rows, which this change was not to touch.
+- Fix: XM8R at a quarter of an XM8B finger (1/1 um), a fortieth of the sense current. At 10 mA
+  the drain sits 36 to 49 mV above VOUT and the copy is 0.978 at slow_cold, 0.995 at tt and
+  0.996 at fast_hot. In dropout the worst current at 10 uA load is 19.0 to 20.8 uA and the rise
+  at 10 mA 4.8 to 12.6 uA (extracted). A half finger gave a copy of 0.986 at slow_cold but 22.9 uA in
+  dropout at fast_hot (schematic).
+
+The ABL row gained a CASC track for XM8R, and the first layout build stopped in the Metal2 track
+check: every row above moved up 0.8 um, and with them the resistors, whose VG terminal track
+then lay 0.13 um from the last pass row's VG gate track at the VG spine. The analog stack now
+starts 0.8 um lower, so only the ABL row moves.
