@@ -297,11 +297,15 @@ def abl_row():
         "S": nmos("GND", "ADAPT", "FILTER", ABL_W, ABL_L, 1),
         "F": nmos("GND", "ADAPT", "SENSE", ABL_W, ABL_L, 1),
         "M": nmos("GND", "SENSE", "SENSE", ABL_W, ABL_L, 1),
+        "R": nmos("GND", "CASC", "SENSE", ABL_W / 4, ABL_L, 1),     # XM8R
         "D": ndummy(ABL_W, ABL_L, 1),
     }
     units = [ptap(ABL_W), ndummy(ABL_W, ABL_L, 1)]
     span = int(TAP_SPAN // (kinds["S"].width() + 0.3))
-    units += [kinds[c] if c != " " else ptap(ABL_W) for c in symmetric_order(ABL_FINGERS, span)]
+
+    # XM8R takes the dummy beside the middle, so the row keeps its width and every other finger its place
+    order = symmetric_order(ABL_FINGERS, span).replace("D", "R", 1)
+    units += [kinds[c] if c != " " else ptap(ABL_W) for c in order]
     return units + [ndummy(ABL_W, ABL_L, 1), ptap(ABL_W)]
 
 
@@ -346,7 +350,7 @@ def draw_analog(canvas, x0, y0, band):
     """
     first_bias, second_bias = bias_rows()
     stack = [
-        (abl_row(), ["SENSE", "FILTER"], ["GND", "SENSE", "ADAPT"], ""),
+        (abl_row(), ["SENSE", "FILTER"], ["GND", "SENSE", "ADAPT", "CASC"], ""),
         (first_bias, ["IBIAS"], ["GND", "TAIL", "IBIAS", "CASC"], ""),
         (second_bias, ["IBIAS"], ["GND", "TAIL", "IBIAS"], ""),
         (sink_row(), ["G7"], ["GND", "G7", "OUT"], ""),
@@ -442,7 +446,9 @@ def build():
     array, pass_right, pass_top, power_tracks, band = draw_pass_array(canvas, pass_x, floor)
     canvas.box("metal1", 0.1, 0.1, RING + TIE_WIDTH - 0.05, array[3] - 0.05)
     canvas.box("metal1", 0.1, 0.1, array[2] - 0.05, RING + TIE_WIDTH - 0.05)
-    analog_right, ota_top, analog_top = draw_analog(canvas, analog_x, RING + 3.0, band)
+    # The stack's foot also sets the resistors' height. With its foot 0.8 um higher, RG's VG
+    # terminal track came 0.13 um from the last pass row's VG gate track at the VG spine.
+    analog_right, ota_top, analog_top = draw_analog(canvas, analog_x, RING + 2.2, band)
 
     # RF is longer than the room right of the spines, so both resistors start over the spines,
     # above every row. Their terminal tracks start right of the VG spine, which every pass row's
