@@ -4,12 +4,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 0
 PYTHON ?= python3
-BENCHES := reg trim offset step psrr iq startup noise dropout ilim short ilim_loop
+BENCHES := reg op trim offset step psrr iq startup noise dropout ilim short ilim_loop
 STAB_LOADS := iload=10u,1m,10m
 BLOCK_BENCHES := ota_dc ota_ac buffer_dc divider_dc headroom
 CROSSINGS := benches/crossings.toml
-CROSSING_CORNERS := ss_cold_1v5,ss_cold_2v0,ff_hot_1v5,ss_bcs,ff_wcs,ff_cold_2v0
-CROSSING_BENCHES := ota_dc buffer_dc divider_dc headroom reg
+CROSSING_CORNERS := ss_cold_1v5,ss_cold_1v5_bcs,ss_cold_2v0,ff_hot_1v5,ss_bcs,ff_wcs,ff_cold_2v0
+CROSSING_BENCHES := ota_dc buffer_dc divider_dc headroom reg op
 HARD_POINT_BENCHES := startup iq
 HARD_POINT := ff_cold_2v0
 EXTRACTED := build/layout/kaylo_core_extracted.spice
