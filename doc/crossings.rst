@@ -11,8 +11,8 @@ build/crossings/::
     make crossings
 
 It runs ``signoff sim benches/crossings.toml`` on each bench. Every figure below is a schematic
-figure from that run on the circuit after the C3 repair. No run failed and no simulator option
-differs from the sign-off's.
+figure from that run on the circuit after the C3 repair. The crossings set no rshunt, and only
+the op bench sets options of its own (ngspice's defaults).
 
 Corners
 -------
@@ -30,6 +30,11 @@ Corners
      - 1.5 V
      - -20 C
      - wcs
+   * - ss_cold_1v5_bcs
+     - ss
+     - 1.5 V
+     - -20 C
+     - bcs
    * - ss_cold_2v0
      - ss
      - 2.0 V
@@ -137,6 +142,17 @@ equals that of XM10S, since both drains are TAIL and their gates sit at the same
 At ff_cold_2v0 the reg bench's first point (10 uA) failed gmin and source stepping and was
 solved by the 2 ms transient fallback, which the post script accepts. Every other block run
 converged without it.
+
+Fresh operating points
+----------------------
+
+The op bench (an integrator's plain deck with ngspice's own options) ran at every crossing. The
+crossing ss_cold_1v5_bcs was added because an integrator's deck failed there. The 10 mA point
+needed the 10 us transient fallback at ss_cold_1v5_bcs (0.1387 V), ss_cold_2v0 (0.1386 V) and
+ff_cold_2v0 (0.1451 V), so crossing_op_fallbacks is missed at those three. Every other point lies
+between 1.1924 and 1.1987 V. The Design failures note "Fresh operating point at 10 mA and -20 C"
+gives the cause as far as it is known. The block figures above come from the runs before this
+crossing was added.
 
 Hard point
 ----------

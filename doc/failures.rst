@@ -333,3 +333,41 @@ Eighty antialiased trim curves (40 seeds at two loads) made a 101 kB PNG, so the
 the median with a band from the least to the greatest. The first point of 34 of the 360 trimmed
 sweeps, the trim point itself, lies 0.14 to 0.31 mV off the smooth curve, likely from an
 operating point converged only to reltol 1e-4, so the line plot leaves the 1 mA stretch out.
+
+Fresh operating point at 10 mA and -20 C
+----------------------------------------
+
+An integrator's plain deck (benches/op.sp: the macro at code 16 into 120 kOhm, 1.2 kOhm and
+120 Ohm, ngspice's own options, no nodeset, initial condition or optran of its own) finds no
+operating point at 10 mA and -20 C. Without rshunt, the schematic cells fall back to the 10 us
+transient at ss_cold_1v5_bcs, ss_cold_2v0 and ff_cold_2v0 (op bench, crossings), and the
+extracted core does so at slow_cold as well. Three more cold points run by hand (ff at 1.5 V,
+ss at 2.0 V with best-case passives, ff at 2.0 V with worst-case passives) fail the same way on
+both netlists. The fallback ends with VOUT near 0.14 V, because the 1 uF has not charged. With
+rshunt=1e15 the extracted core converges at slow_cold. A resistor sweep from 1.2 kOhm down to 120 Ohm reaches the regulated point at
+every one of these corners (VOUT 1.194 to 1.196 V), so the solution exists and the fault is one
+of convergence. At 25 C and above every point converged.
+
+- The cells' hints were set for 10 uA. At 10 mA the solution differs most in G7 (0.73 to 0.89 V
+  against the 0.57 V hint), SENSE (0.54 to 0.73 V against 0.41 V), both DRAIN nodes (1.29 to
+  1.32 V against 1.15 V) and TAIL (0.20 to 0.38 V against 0.35 V). IBIAS lies between 0.41 V
+  (ff, 85 C) and 0.63 V (ss, -20 C).
+- Hints at the exact 10 mA solution of ss_cold_2v0 on every node led direct Newton iteration
+  there. Taking one hint away at a time left G7, IBIAS, TAIL, SENSE and the ABL's DRAIN as the
+  ones that it needed.
+- The same values written as cell hints did not cure that corner. Thirteen other hint sets were
+  tried (10 mA values, middle values, VG and the OTA's PMOS nodes added, hints taken away). The
+  five of them that ran at 12 corners on both the schematic cells and the extracted core left 13
+  to 17 of the 72 points failing, against 14 with today's hints. No set fixed the 10 mA points at
+  -20 C, and some lost the 1 mA point at ff_cold_2v0 as well.
+
+The cells' hints are therefore unchanged and the row op_fallbacks is not met without rshunt.
+The search is written down so that nobody repeats it. A hint tuned to one corner did not carry
+to the next, so such a hint would be a design finding of its own and not a fix.
+
+ngspice also reported some of these points as solved with no note in the log. After ``reset``,
+an operating point at 1 mA (ff_cold_2v0, no hints) and at 600, 300 and 200 Ohm (ss_cold_2v0)
+came back at 0.14 to 0.15 V with no gmin, source stepping or transient note. At that point 18 mA
+flowed in the output capacitor, which a DC solution cannot carry, so the point came from the
+transient. The op bench prints the capacitor's current at each load, and its post counts any
+point with more than 0.1 uA there (tests/test_op_post.py).

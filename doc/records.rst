@@ -199,3 +199,60 @@ signoff/kaylo_core.toml:
      - 15
      - 111
      -
+
+Node shunt
+----------
+
+Both configurations keep rshunt=1e15 in their simulator options. We tried taking it out, and the
+op bench then finds no operating point at slow_cold and 10 mA on the extracted core, where it
+converges with the shunt. ngspice can raise rshunt by a later option but not remove it, so under
+signoff/kaylo.toml the op bench runs with the shunt and the crossings run without it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - With rshunt
+     - Without rshunt
+   * - op, slow_cold, 10 mA into 120 Ohm
+     - 1.1937 V, no fallback
+     - 0.1384 V after the 10 us transient fallback
+   * - op, tt and fast_hot, three loads
+     - 1.1942 to 1.1984 V, no fallback
+     - the same
+   * - trim, slow_cold, samples 1 to 17
+     - not run here
+     - 3.41 to 5.85 mV, every sweep point solved
+
+The trim run without the shunt (``signoff sim signoff/kaylo.toml trim --corner
+slow_cold,fast_hot --samples 40 -j 2``) was stopped after 17 finished draws at slow_cold. In 8 of
+them the first operating point needed the bench's own 2 ms transient fallback. The fast_hot
+draws, stab, reg, startup, iq, dropout, short and ilim were not run without the shunt, so the
+shunt stays until they are.
+
+Dropout with mismatch
+---------------------
+
+``signoff sim signoff/kaylo.toml dropout --corner tt,slow_cold,fast_hot --samples 40 -j 2`` on
+the extracted core, with rshunt, seeds 1 to 40 at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal, worst corner
+     - Worst of 120 draws
+     - Limit
+   * - iq_dropout_ua
+     - 18.37 uA (fast_hot)
+     - 21.28 uA (fast_hot, seed 13)
+     - at most 25 uA
+   * - iq_dropout_rise_ua
+     - 1.625 uA (slow_cold)
+     - 7.318 uA (slow_cold, seed 7)
+     - at most 25 uA
+
+The rise is zero in every draw at tt and fast_hot, where the input current at 10 mA is highest at
+1.5 V. The dropout itself spans 112.1 to 150.0 mV over the draws. In 48 of the 123 runs (39 at
+slow_cold, 8 at tt, the nominal slow_cold run) the bench's first operating point came from its
+own 2 ms transient fallback, which its post accepts.
