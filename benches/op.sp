@@ -4,12 +4,9 @@ KAYLO fresh operating points as an integrator's deck finds them
 .include cells/kaylo.sp
 
 * SIMULATOR OPTIONS
-* signoff's header sets method=gear and reltol=1e-4 for every run. This deck puts ngspice's own
-* values back, so it runs as a plain deck would, with the default 10 us transient fallback and no
-* optran, nodeset or initial condition of its own. A later option can raise rshunt but not remove
-* it, so under signoff/kaylo.toml the run keeps that configuration's rshunt=1e15. The crossings
-* set none.
-.option method=trap reltol=1e-3
+* None. benches/op_bench.py runs this deck on the sign-off netlist with the configuration's
+* options taken out of the header, so ngspice's own method, tolerances and 10 us transient
+* fallback apply, and no rshunt.
 
 VIN vin 0 {vdd}
 VREF vref_source 0 {vref}
