@@ -5,18 +5,19 @@ XM9OFF DRAIN VIN VIN VIN sg13_hv_pmos w=2.1u l=0.4u ng=1  ; off unit at the oute
 * SENSE DRAIN NEAR VOUT
 * Below 1.5 V XMP drops into triode while a copy with its drain on the XM8B diode stays
 * saturated, and the copy grows from 1:1000 towards 1:1. XMC holds XM9B's drain near VOUT
-* instead, at the gate voltage of the XMD replica. XM8R adds a fortieth of the sense current to
-* XMN's 50 nA in XMD, so at 10 mA XMD runs at about a third of the density of each XMC unit.
-* The drain then sits 35 to 50 mV above VOUT and the copy is at least 0.97 of 1:1000. The two
-* meet just below 1 mA, and at 10 uA the drain sits 60 to 90 mV below VOUT.
+* instead, at the gate voltage of the XMD replica. XM8R adds an eightieth of the sense current
+* to XMN's 50 nA in XMD, so at 10 mA XMD runs at about a sixth of the density of each XMC unit.
+* The drain then sits about 60 to 75 mV above VOUT and the copy is at least 0.95 of 1:1000. At
+* 10 uA the drain sits below VOUT.
 * XM8R is kept this small on purpose. In dropout the drain's rise above VOUT holds the copy, and
 * with it the tail, below XMP's current. With a tenth of the sense current the drain stayed
-* within 5 mV of VOUT at 10 mA, and the input current rose up to 28 uA in dropout at 10 mA.
+* within 5 mV of VOUT at 10 mA, and the input current rose up to 28 uA in dropout at 10 mA. A
+* fortieth gave a copy of 0.978 but 24.9 uA in dropout at 10 uA over 40 draws.
 XMC SENSE CASC DRAIN VIN sg13_hv_pmos w=21u l=0.4u ng=10  ; ten units
 XMD CASC CASC VOUT VIN sg13_hv_pmos w=2.1u l=0.4u ng=1    ; one unit
 XMDOFF CASC VIN VIN VIN sg13_hv_pmos w=2.1u l=0.4u ng=1   ; off unit beside XMD in the pass strip
 XMN CASC IBIAS GND GND sg13_hv_nmos w=4u l=4u ng=1        ; half of XMB in kaylo_ota, 50 nA
-XM8R CASC SENSE GND GND sg13_hv_nmos w=1u l=1u ng=1       ; a quarter of an XM8B finger, 1 nA at 10 uA load
+XM8R CASC SENSE GND GND sg13_hv_nmos w=0.5u l=1u ng=1     ; an eighth of an XM8B finger, under 1 nA at 10 uA load
 
 * ALWAYS-ON BIAS
 * XPA keeps XMC on with no copy current, so DRAIN and SENSE are defined at every operating

@@ -372,6 +372,13 @@ fast_hot; copy bench, extracted core).
   at 10 mA 4.8 to 12.6 uA (extracted). A half finger gave a copy of 0.986 at slow_cold but 22.9 uA in
   dropout at fast_hot (schematic).
 
+The quarter finger then failed under mismatch. The dropout bench with 40 seeds a corner gave
+24.9 uA at 10 uA load (fast_hot) and a rise of 22.7 uA at 10 mA (slow_cold), against 25 uA for
+both rows, where the same run without XM8R had given 21.3 and 7.3 uA. XM8R is now an eighth of
+a finger (0.5/1 um), an eightieth of the sense current. The copy is 0.959 at slow_cold, 0.99 at
+tt and 0.995 at fast_hot (copy bench, extracted core), and over 40 seeds a corner the dropout
+current reaches 22.3 uA at 10 uA load and its rise 11.9 uA (dropout bench, schematic core).
+
 The ABL row gained a CASC track for XM8R, and the first layout build stopped in the Metal2 track
 check: every row above moved up 0.8 um, and with them the resistors, whose VG terminal track
 then lay 0.13 um from the last pass row's VG gate track at the VG spine. The analog stack now

@@ -297,7 +297,7 @@ def abl_row():
         "S": nmos("GND", "ADAPT", "FILTER", ABL_W, ABL_L, 1),
         "F": nmos("GND", "ADAPT", "SENSE", ABL_W, ABL_L, 1),
         "M": nmos("GND", "SENSE", "SENSE", ABL_W, ABL_L, 1),
-        "R": nmos("GND", "CASC", "SENSE", ABL_W / 4, ABL_L, 1),     # XM8R
+        "R": nmos("GND", "CASC", "SENSE", ABL_W / 8, ABL_L, 1),     # XM8R
         "D": ndummy(ABL_W, ABL_L, 1),
     }
     units = [ptap(ABL_W), ndummy(ABL_W, ABL_L, 1)]

@@ -115,12 +115,12 @@ def test_abl_centroids_together():
         assert abs(centroid(found, [device])[0] - centre[0]) < 0.1 * pitch
 
 
-def test_abl_row_holds_xm8r_as_one_quarter_finger():
+def test_abl_row_holds_xm8r_as_one_eighth_finger():
     found = placed([(core.abl_row(), ["SENSE", "FILTER"], ABL_TRACKS)])
     counts = {key: sum(k == key for k, _, _, _ in found) for key in {k for k, _, _, _ in found}}
     assert counts == {("SENSE", "SENSE"): 10, ("ADAPT", "FILTER"): 17, ("ADAPT", "SENSE"): 3, ("CASC", "SENSE"): 1}
     xm8r = [area for key, _, _, area in found if key == ("CASC", "SENSE")]
-    assert xm8r == [pytest.approx(core.ABL_W / 4)]
+    assert xm8r == [pytest.approx(core.ABL_W / 8)]
 
 
 @pytest.mark.parametrize("counts", [
