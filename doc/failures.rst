@@ -414,3 +414,125 @@ came back at 0.14 to 0.15 V with no gmin, source stepping or transient note. At 
 flowed in the output capacitor, which a DC solution cannot carry, so the point came from the
 transient. The op bench prints the capacitor's current at each load, and its post counts any
 point with more than 0.1 uA there (tests/test_op_post.py).
+
+Fresh operating point, second attempt
+-------------------------------------
+
+We looked for the reason why Newton iteration, gmin stepping and source stepping all fail at the
+op bench's cold points, and tried five more sets of cell hints. The row op_fallbacks is still
+not met and the cells' hints are unchanged. The fault is numerical: the circuit has one
+regulated solution, reached without a fold from zero supply, but the solver's basin around it
+is narrower than any load-independent hint can be.
+
+All figures below come from the op bench's deck with the configuration's options taken out of
+the header, on the extracted core at tt, slow_cold and fast_hot and on the schematic cells at
+the seven crossings (ss_cold_1v5, ss_cold_1v5_bcs, ss_cold_2v0, ff_hot_1v5, ss_bcs, ff_wcs,
+ff_cold_2v0). The op bench stops on the crossings configuration today, because the deck
+includes none of the cells that the schematic netlist defines, so there the deck was put
+together by hand in the same way. The diagnostic decks were run by hand and are not part of
+the project.
+
+No fold and no second state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- We traced the path that source stepping follows: VIN swept from 0 to the corner's supply in
+  5 mV steps, with VREF and the 100 nA bias scaled with it, into each of the three loads. All
+  30 sweeps (10 corners, 3 loads) ran through, VOUT rose monotonically and ended at 1.193 to
+  1.199 V, and no point carried current in the output capacitor.
+- A sweep of VIN alone from 0 to 1.5 V at slow_cold into 120 Ohm did the same (1.1942 V at the
+  end).
+- The transient fallback ends at 0.14 V because the 1 uF is still charging at the limit's 16 to
+  17 mA after 10 us, not because of a second state.
+
+Why source stepping fails
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- A fresh operating point at 3 % of the supplies (VIN 0.05 V, slow_cold, 120 Ohm) fails Newton,
+  both gmin steppings and source stepping. With rshunt=1e15 it converges by gmin stepping.
+- A 1e15 Ohm resistor from each of the 198 circuit nodes to ground does not help, so the nodes
+  that float near zero supply are the internal nodes of the kit's PSP and r3_cmc models, which
+  only rshunt reaches. No cell hint or cell change can reach them.
+- With rshunt=1e15 alone the 10 mA point at slow_cold converges by source stepping (3.5 s CPU).
+  With the configuration's full options (gear, reltol=1e-4, rshunt) that single point fell
+  back again.
+
+Why direct Newton and gmin stepping fail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's PSP 103 and r3_cmc Verilog-A sources contain no ``$limit``, so ngspice does not limit
+Newton's steps on these devices as it does for its built-in MOS models. We measured how close a
+start must be at slow_cold and 10 mA:
+
+- Every circuit node hinted at the exact solution: direct Newton, 0.6 s CPU against 5 s with
+  the fallback.
+- Random offsets on every node of 2, 10 and 50 mV: direct, 2 of 2 each. Of 100 mV: 1 of 3.
+  Of 200 and 400 mV: 0 of 3, all fell back to the transient.
+- One node group offset by 0.2 V, the rest exact: 14 of 52 cases fell back. All 14 move the
+  start towards driving the pass device harder (FB, the taps, the tree nodes, VOUT_CORE, SENSE
+  and both DRAIN nodes low, or TAIL, CASC, FILTER, D4, D5, VA1 and VA2 high).
+- At tt and 10 uA, exact values on the hinted core nodes, FB, VOUT and VOUT_CORE (13 nodes)
+  converge directly. Putting back FB at its 0.900 V hint (the solution is 0.8987 V) or TAIL at
+  0.35 V (0.368 V) loses direct Newton and needs dynamic gmin stepping. We read this as the
+  loop's gain turning a millivolt at FB into a large first step; the iterations were not
+  traced.
+
+The loop nodes hardly move with load or corner (VOUT 1.193 to 1.199 V, FB 0.895 to 0.899 V),
+but the bias nodes do, over the 30 points:
+
+========  ===============
+Node      Solution (V)
+========  ===============
+VG        0.466 to 1.721
+TAIL      0.197 to 0.481
+IBIAS     0.415 to 0.625
+G7        0.461 to 0.891
+SENSE     0.293 to 0.726
+CASC      0.173 to 0.710
+DRAIN     1.112 to 1.245
+========  ===============
+
+A fixed hint is therefore 0.1 to 0.6 V off on some of them at some point, far outside the
+basin measured above. Exact hints by node group at single points (loop nodes only, loop nodes
+with IBIAS, VG or TAIL, bias nodes with FB, VOUT or VG) gave direct, gmin, source or transient
+results with no pattern that held from one point to the next.
+
+Hint sets tried
+~~~~~~~~~~~~~~~
+
+Each set was run at all 30 points, with today's hints as the reference.
+
+=====================================================================  =========
+Cell hints                                                             Fallbacks
+=====================================================================  =========
+Today's hints                                                          7
+Bias hints on the safe side: TAIL 0.2, SENSE and FILTER 0.7, CASC      6
+0.2, both DRAINs 1.25 V, the others as today
+TAIL 0.25 V as the only core hint, with VOUT and the divider's hints   3
+TAIL 0.35 V as the only core hint                                      7
+TAIL 0.20 V as the only core hint                                      4
+TAIL 0.25 V as the only core hint, without the VOUT hint               5
+=====================================================================  =========
+
+Today's fallbacks are at slow_cold (1 mA, 10 mA), ss_cold_1v5 (10 mA), ss_cold_1v5_bcs (1 mA),
+ss_cold_2v0 (10 mA) and ff_cold_2v0 (1 mA, 10 mA). The best set (TAIL alone at 0.25 V) still
+fails at 10 mA at slow_cold, ss_cold_1v5 and ss_cold_2v0. It converges directly at all three
+loads at fast_hot, which no other set did, so that is a finding for one corner only and not a
+fix. As in the first attempt, a hint that helps one corner moves the failure to another, so
+no hint was changed.
+
+Cost in the stability bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stab bench at tt (configuration options, so with rshunt) repeats the operating point for
+each of its three analyses. At 10 uA each needs dynamic gmin stepping and the run takes 4.8 s
+of CPU. At 10 mA both gmin steppings fail and source stepping finishes each one, for 16.0 s of
+CPU. The margins are pm_deg 79.19 and 69.76 and gm_db 27.29 and 12.13 at 10 uA and 10 mA.
+Nothing in the cells changed, so there is no figure after.
+
+What is left
+~~~~~~~~~~~~
+
+A cell hint cannot cure this, and the circuit shows no fold or second state that a device
+change would remove. What converges at these points is a start within about 50 mV of the
+solution on every node, or rshunt for source stepping. Both belong to the simulator setup
+and not to the cells. The row op_fallbacks stays open with this record.
