@@ -48,18 +48,17 @@ def defined_cells(netlist_text):
 def deck_body(text, netlist_text):
     """The integrator's deck without its title. Its includes of cells that the run's netlist
     defines are dropped, the others point into the project."""
+    cells = defined_cells(netlist_text)
+    if not cells:
+        raise measure.MeasureError("the run's netlist defines no cell")
     body = []
-    dropped = 0
     for line in text.splitlines()[1:]:
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("cells/"):
-            if pathlib.Path(words[1]).stem.lower() in defined_cells(netlist_text):
-                dropped += 1
+            if pathlib.Path(words[1]).stem.lower() in cells:
                 continue
             line = f".include {ROOT / words[1]}"
         body.append(line)
-    if not dropped:
-        raise measure.MeasureError(f"{DECK.name} includes none of the run's cells")
     return "\n".join(body) + "\n"
 
 

@@ -55,9 +55,14 @@ def test_cells_of_the_netlist_are_dropped_and_the_rest_point_into_the_project():
     assert "VIN vin 0 {vdd}" in lines
 
 
-def test_a_netlist_with_none_of_the_decks_cells_is_refused():
+def test_leaf_cells_alone_keep_every_include():
+    body = op_bench.deck_body(DECK, ".subckt kaylo_ota a b\n.ends\n")
+    assert f".include {ROOT / 'cells/kaylo_core.sp'}" in body.splitlines()
+
+
+def test_a_netlist_without_cells_is_refused():
     with pytest.raises(measure.MeasureError):
-        op_bench.deck_body(DECK, ".subckt other a b\n.ends\n")
+        op_bench.deck_body(DECK, "* no cells here\nR1 a b 1k\n")
 
 
 def test_the_deck_in_the_project_names_the_core():
