@@ -56,6 +56,25 @@ crossings:
 	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	exit $$status
 
+# BIAS CURRENT TOLERANCE
+# Outside CI. The limit's threshold and the OTA's bias both follow IBIAS, so the ilim bench (40
+# draws) and the iq bench run at tt with the bias current moved. Rows missed at a moved bias are
+# what the record is for, so they do not fail the target; a bench that printed no figures does.
+# The onset, the short current and Iq are printed at each value; the full lines are in
+# build/ilim_bias.txt.
+IBIAS_VALUES ?= 80n,120n
+
+.PHONY: ilim-bias
+ilim-bias: $(EXTRACTED)
+	-signoff sim $(CONFIG) ilim iq --corner tt --at ibias=$(IBIAS_VALUES) -j 2 \
+		--out build/ilim_bias 2>&1 | tee build/ilim_bias.txt
+	@grep -E '^(ilim|iq) tt ibias=[^ :]+( mismatch)?: ' build/ilim_bias.txt > build/ilim_bias_lines.txt
+	@[ $$(wc -l < build/ilim_bias_lines.txt) -eq $$(( 2 * $$(echo $(IBIAS_VALUES) | tr ',' '\n' | wc -l) )) ] \
+		|| { echo "ilim-bias: a bench printed no figures, see build/ilim_bias.txt" >&2; exit 1; }
+	@echo "== onset, short current and Iq at tt by IBIAS (min..max over the draws)"
+	@grep -oE '^(ilim|iq) tt ibias=[^ :]+|(ilim_onset_ma|ilim_short_ma|iq_ua)=[^,(]+' build/ilim_bias_lines.txt \
+		| paste -sd' ' | sed -E 's/ (ilim|iq) tt/\n\1 tt/g'
+
 # GENERATED NETLIST
 netlist:
 	$(PYTHON) -m kaylo.gen_divider

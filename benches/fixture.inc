@@ -7,9 +7,11 @@
 .param b4 = {floor(code/16)}
 
 * REFERENCE AND BIAS
+* The bias current is a parameter so that a run can move it (signoff sim ... --at ibias=80n,120n).
+.param ibias = 100n
 VREF_SRC vref_src 0 {vref}
 RREF vref_src vref 10k
-IBIAS vin ibias 100n
+IBIAS vin ibias {ibias}
 RBIAS vin ibias 200meg
 
 * TRIM PINS

@@ -8,9 +8,18 @@ XPA DRAIN BIASP VIN VIN sg13_hv_pmos w=1u l=8u ng=1       ; 10 nA
 
 * THRESHOLD
 * XMR sinks the threshold current. Below it LIM sits near ground and XMD is off; above it the
-* excess flows in XMD and XMK takes K times that from the sense node.
-XMR LIM IBIAS GND GND sg13_hv_nmos w=720u l=1u ng=180     ; 11.5 uA, about 16 nA a square at L = 1 um against 50 in XMB
-XMD LIM LIM GND GND sg13_hv_nmos w=8u l=1u ng=2
-XMK SENSE LIM GND GND sg13_hv_nmos w=16u l=1u ng=4        ; K = 2
+* excess flows in XMD and XMK takes K times that from the sense node. The limit holds where
+* K (I_S - I_R) meets the sense current, so a short draws about I_R K / (K - 1).
+* XMR is 155 units of XMB in kaylo_ota (8u/4u, 100 nA) at its length and finger, so the ratio
+* holds at every corner and follows IBIAS: 15.5 uA puts the onset at 16.1 mA or more and the
+* worst short at 36.9 mA over 40 draws at each corner (XMS and XMB's one unit set the spread,
+* sigma near 5 %), a like margin to 15 and to 40 mA. It is drawn with XMB in one block of 4u/4u
+* fingers.
+XMR LIM IBIAS GND GND sg13_hv_nmos w=1240u l=4u ng=310    ; 155 units of XMB, 15.5 uA
+* K = 2.25. On the drawn core the limit loop kept 55 deg at fast_hot with it, 35 deg with K = 2.5
+* (its gain rises with K, and LIM carries XMR's drains across the block), while K = 2 would give
+* a short near 37 mA and up to 45 mA of start-up peak at fast_hot.
+XMD LIM LIM GND GND sg13_hv_nmos w=16u l=1u ng=4          ; four 4u/1u fingers
+XMK SENSE LIM GND GND sg13_hv_nmos w=36u l=1u ng=9        ; nine, K = 2.25
 .nodeset v(LIM)=0.01 v(DRAIN)=1.15                       ; operating-point hint, see kaylo_ota
 .ends kaylo_ilim

@@ -35,6 +35,7 @@ XM7B OUT G7 GND GND sg13_hv_nmos w=24u l=3u ng=4 m=1
 * TAIL BIAS, 100 nA TO 1 uA
 * Unit 8u/4u, 32 um2: If and with it the light-load Gm vary about 3 % with mismatch.
 * XMT stays in weak inversion, with vdss near 93 mV at ss and -20 C.
+* XMR in kaylo_ilim is 155 units of XMB, so the limit's threshold follows it.
 XMB IBIAS IBIAS GND GND sg13_hv_nmos w=8u l=4u ng=2 m=1
 XMT TAIL IBIAS GND GND sg13_hv_nmos w=8u l=4u ng=2 m=9
 

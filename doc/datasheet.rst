@@ -103,7 +103,8 @@ source impedances given here, and nothing else was simulated.
      - through 10 kOhm
    * - IBIAS
      - 100 nA
-     - a current source referred to VIN with 200 MOhm in parallel
+     - a current source referred to VIN with 200 MOhm in parallel; 70 nA and more keep the
+       limit's onset above 10 mA (Known limits)
    * - TRIM pins
      - 0 V or VIN
      - from VIN through 10 kOhm
@@ -251,15 +252,17 @@ Layout
 
 .. figure:: plots/kaylo_core_layout.png
 
-   kaylo_core as drawn, 177.0 x 183.0 um (layout/plot.py, from the GDS that layout/kaylo_core.py
+   kaylo_core as drawn, 177.0 x 280.2 um (layout/plot.py, from the GDS that layout/kaylo_core.py
    writes).
 
 The core holds the OTA, the adaptive bias loop, the current limit, the buffer and the pass
 device. Mp is an array of nineteen rows with dummy fingers. The two 1:1000 copies, the buffer
 mirror and their cascodes are fingers of one diffusion strip at the centre of the array. A VIN
 n-well ring and a GND ring surround the array, a GND ring surrounds the input pair, and a
-substrate tie ring closes the core. VIN and VOUT run on TopMetal2 bars. The divider and its
-trim tree are not drawn yet and are simulated as schematic.
+substrate tie ring closes the core. VIN and VOUT run on TopMetal2 bars. Above the array and the
+resistors, one block of 4u/4u fingers spans the core: the OTA's bias rows (XMB, XMT, XMN) in
+its middle and the limit's threshold device XMR, 310 fingers of XMB's size, in the rows around
+them. The divider and its trim tree are not drawn yet and are simulated as schematic.
 
 Typical curves
 --------------
@@ -293,6 +296,12 @@ Each plot names the bench, corners, seeds and sign-off run that made it.
    Start-up from a 100 us supply ramp into 120 Ohm and 120 kOhm, with the input current
    (startup bench).
 
+.. figure:: plots/short.png
+
+   VOUT shorted through 0.1 Ohm from 10 mA for 200 us, with the input current (short bench):
+   the peak in the first microseconds, 50.5 mA at slow_cold to 125.1 mA at fast_hot, then the
+   limited 30.2 to 30.8 mA, and the recovery after the release.
+
 .. figure:: plots/noise.png
 
    Output noise density at 1 mA, estimated from .noise (noise bench).
@@ -310,13 +319,23 @@ Known limits
   beyond a 10 uA load and at most 1.6 uA above its 1.5 V value at 10 mA, over 1.5 V down to
   1.1 V at every corner (dropout bench, extracted core). A battery that sags below 1.5 V
   therefore drains at about the quiescent current plus that bound.
-- **Current limit.** The output current is limited to between 21.9 and 32.1 mA over the three
-  corners and 40 seeds (ilim bench, extracted core), above the 16 mA that the pass device gives
-  at slow_cold, so the 10 mA range keeps its margin. A shorted VOUT draws a mean of 25.9 to
-  27.2 mA without sustained ringing, and the output returns to regulation 65 to 73 us after the
-  short is released (short bench, extracted core). In the first microseconds of a short, before
-  the limit takes hold, the input current peaks at 50.7 to 125.3 mA.
-- **Inrush.** During the supply ramp the limit holds the input current to at most 30.5 mA
+- **Current limit.** The limit leaves the output alone up to at least 16.1 mA: its onset, where
+  the output first lies 0.5 mV below the line of its own load regulation, is 16.1 to 23.4 mA
+  over the three corners and 40 seeds, and the output is 10 % low or the short current is
+  reached at 25.0 to 36.9 mA (ilim bench, extracted core). The regulator's own droop is separate:
+  0.5 mV below the 10 mA value comes at 12.2 to 16.9 mA with or without the limit (ilim_drop_ma,
+  most of it at slow_cold, 1.5 V). A shorted VOUT draws a mean of 30.2 to 30.8 mA without
+  sustained ringing, and the output returns to regulation 55 to 57 us after the short is
+  released (short bench, extracted core). In the first microseconds of a short, before the limit
+  takes hold, the input current peaks at 50.5 to 125.1 mA.
+- **Bias current.** The limit's threshold is a copy of the IBIAS current (155 units of the OTA's
+  bias diode), so the onset and the short current scale with it. The onset stays above the
+  10 mA full load for IBIAS of 70 nA and more. This was found at tt on the 40 seeds of the ilim
+  bench with IBIAS moved (``make ilim-bias`` and runs at 60 to 75 nA, doc/records.rst): the
+  lowest onset is 11.45 mA at 70 nA, while at 65 nA three draws already limit at 10 mA. At
+  120 nA the worst short current is 42.4 mA, above the 40 mA of the limit's row, and Iq is
+  4.16 uA.
+- **Inrush.** During the supply ramp the limit holds the input current to at most 36.4 mA
   (startup bench, extracted core) while the output capacitor charges. The battery and its wiring
   must supply this for tens of microseconds.
 - **Noise.** The noise figures and the noise plot are small-signal estimates from .noise,

@@ -92,6 +92,48 @@ Every worst point lies at the low supply, the hot end and full load, where the i
 the line term add. The line term is one chord a temperature taken at 1 mA, and against the
 regulator it is up to 0.11 mV off at VOUT at 10 uA and 10 mA between 1.5 and 1.8 V.
 
+Bias current tolerance
+----------------------
+
+The limit's threshold (XMR, 155 units of the OTA's bias diode XMB) and the OTA's bias both
+follow the IBIAS pin. ``make ilim-bias`` runs the ilim bench on its 40 seeds and the iq bench at
+tt with IBIAS at 80 and 120 nA (``signoff sim signoff/kaylo.toml ilim iq --corner tt --at
+ibias=80n,120n``, the fixture's ``ibias`` parameter) and prints the onset, the short current and
+Iq; ``IBIAS_VALUES=...`` picks other values. The runs are on the extracted core with the divider
+and the top level as schematic. The 100 nA figures are from ``signoff sim signoff/kaylo.toml ilim
+iq`` on the same netlists, the same seeds. Ranges are the lowest and highest of the 40 draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - IBIAS
+     - ilim_onset_ma
+     - ilim_short_ma
+     - ilim_ma
+     - iq_ua
+   * - 80 nA
+     - 12.97 to 16.25
+     - 20.70 to 29.19
+     - 19.89 to 29.19
+     - 3.11
+   * - 100 nA
+     - 16.11 to 20.13
+     - 25.88 to 35.74
+     - 24.96 to 35.74
+     - 3.63
+   * - 120 nA
+     - 19.33 to 24.15
+     - 31.18 to 42.35
+     - 31.18 to 42.35
+     - 4.16
+
+The onset and the short current scale with IBIAS, about 0.16 mA and 0.27 mA a nanoampere at
+the extremes. At 80 nA the onset row (at least 15 mA) fails on 36 of the 40 draws; at 120 nA one
+draw shorts at 42.35 mA, above ilim_ma's 40 mA. Runs of the ilim bench alone at 60, 65, 70 and
+75 nA (``--at ibias=60n,65n`` and ``ibias=70n,75n``, same seeds) put the lowest onset at 10.0 mA
+(the limit already pulling at the 10 mA point: 15 draws at 60 nA, 3 at 65 nA), 11.45 mA and
+12.20 mA, so the onset stays above the 10 mA full load for IBIAS of 70 nA and more.
+
 CPU time of the CI run
 ----------------------
 

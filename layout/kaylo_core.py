@@ -16,19 +16,20 @@ PASS_SEGMENT = 18                   # fingers between two well taps
 PAIR_W, PAIR_L = 4.0, 0.5           # finger of XM1A..XM2B
 MIRROR_W, MIRROR_L = 4.0, 2.0       # finger of XM4A..XM6B, two to a unit of the schematic
 SINK_W, SINK_L = 6.0, 3.0           # finger of XM7A and XM7B
-BIAS_W, BIAS_L = 4.0, 4.0           # finger of XMB (OTA), XMT and XMN
+BIAS_W, BIAS_L = 4.0, 4.0           # finger of XMB (OTA), XMT, XMN and the limit's XMR
 ABL_W, ABL_L = 4.0, 1.0             # finger of XM8B, XM10S and XM10F
 BIAS_FINGERS = {"T": 9, "B": 1, "N": 1}    # XMT, the OTA's XMB and XMN in the first bias row
 ABL_FINGERS = {"M": 10, "S": 17, "F": 3}   # XM8B, XM10S, XM10F
-LIMIT_W, LIMIT_L = 4.0, 1.0         # finger of XMR, XMD and XMK in kaylo_ilim
-XMR_FINGERS = 180
-LIMIT_UNIT = 15                     # XMR fingers between two substrate taps
-LIMIT_ROW_UNITS = 3
+LIMIT_W, LIMIT_L = 4.0, 1.0         # finger of XMD and XMK in kaylo_ilim
+XMR_UNITS = 155                     # XMR in units of XMB (two 4u/4u fingers each)
+XMR_BIAS_ROW = 16                   # XMR fingers in each of the two bias rows, around XMT, XMB and XMN
+XMR_ROW = 28                        # XMR fingers in each of the block's other rows
+BLOCK_TAP_SPAN = 32.0               # um between substrate taps in the bias block's rows
 XNB_W, XNB_L = 4.0, 20.0
 XPB_W = XPA_LIMIT_W = 1.0           # XPB and the limit's XPA
 XPA_W = 2.0                         # XPA of kaylo_abl
 BIASP_L = 8.0
-TAP_SPAN = 16.0                     # um between substrate taps in the bias and ABL rows
+TAP_SPAN = 16.0                     # um between substrate taps in the ABL row
 RF = dict(w="0.5u", l="102.15u", b=19)
 RG = dict(w="0.5u", l="61.2u", b=9)
 RF_STRIPS, RG_STRIPS = 20, 10
@@ -273,23 +274,46 @@ def sink_row():
             ndummy(SINK_W, SINK_L, 1), ptap(SINK_W)]
 
 
-def bias_rows():
-    """Two rows of 4u/4u fingers, the second the first reversed with XMN's place left to a dummy,
-    so XMT and the OTA's XMB share a centroid over both."""
-    kinds = {
+def bias_finger(kind):
+    return {
         "T": nmos("GND", "TAIL", "IBIAS", BIAS_W, BIAS_L, 1),
         "B": nmos("GND", "IBIAS", "IBIAS", BIAS_W, BIAS_L, 1),
         "N": nmos("GND", "CASC", "IBIAS", BIAS_W, BIAS_L, 1),
+        "R": nmos("GND", "LIM", "IBIAS", BIAS_W, BIAS_L, 1),
         "D": ndummy(BIAS_W, BIAS_L, 1),
-    }
-    span = int(TAP_SPAN // (kinds["T"].width() + 0.3))
-    order = symmetric_order(BIAS_FINGERS, span)
-    rows = []
-    for letters in (order, "".join(reversed(order)).replace("N", "D")):
-        units = [ptap(BIAS_W), ndummy(BIAS_W, BIAS_L, 1)]
-        units += [kinds[c] if c != " " else ptap(BIAS_W) for c in letters]
-        rows.append(units + [ndummy(BIAS_W, BIAS_L, 1), ptap(BIAS_W)])
-    return rows
+    }[kind]
+
+
+def block_row(letters):
+    """A row of the bias block: 4u/4u fingers by letter, a space for a substrate tap."""
+    units = [ptap(BIAS_W), ndummy(BIAS_W, BIAS_L, 1)]
+    units += [bias_finger(c) if c != " " else ptap(BIAS_W) for c in letters]
+    return units + [ndummy(BIAS_W, BIAS_L, 1), ptap(BIAS_W)]
+
+
+def block_span():
+    return int(BLOCK_TAP_SPAN // (bias_finger("T").width() + 0.3))
+
+
+def bias_rows():
+    """Two rows of 4u/4u fingers, the second the first reversed with XMN's place left to a dummy,
+    so XMT and the OTA's XMB share a centroid over both. XMR_BIAS_ROW fingers of the limit's XMR
+    flank them in each row."""
+    counts = dict(BIAS_FINGERS, R=XMR_BIAS_ROW)
+    order = symmetric_order(counts, block_span())
+    return [block_row(order), block_row("".join(reversed(order)).replace("N", "D"))]
+
+
+def xmr_rows():
+    """The rest of XMR, XMR_ROW fingers a row, as rows below and above the bias rows: the block's
+    rows below them first, then those above."""
+    rest = 2 * XMR_UNITS - 2 * XMR_BIAS_ROW
+    if rest < 0:
+        raise ValueError(f"XMR has {2 * XMR_UNITS} fingers, fewer than the bias rows hold")
+    counts = [min(XMR_ROW, rest - start) for start in range(0, rest, XMR_ROW)]
+    rows = [block_row(symmetric_order({"R": count}, block_span())) for count in counts]
+    below = len(rows) // 2
+    return rows[:below], rows[below:]
 
 
 def abl_row():
@@ -306,27 +330,21 @@ def abl_row():
 
 
 # CURRENT LIMIT AND ALWAYS-ON BIAS
-def limit_rows():
-    """XMR in units of LIMIT_UNIT fingers between substrate taps, LIMIT_ROW_UNITS units a row."""
-    counts = [min(LIMIT_UNIT, XMR_FINGERS - start) for start in range(0, XMR_FINGERS, LIMIT_UNIT)]
-    rows = []
-    for first in range(0, len(counts), LIMIT_ROW_UNITS):
-        units = [ptap(LIMIT_W), ndummy(LIMIT_W, LIMIT_L, 1)]
-        for index, count in enumerate(counts[first:first + LIMIT_ROW_UNITS]):
-            if index:
-                units.append(ptap(LIMIT_W))
-            units.append(nmos("GND", "LIM", "IBIAS", LIMIT_W, LIMIT_L, count))
-        rows.append(units + [ndummy(LIMIT_W, LIMIT_L, 1), ptap(LIMIT_W)])
-    return rows
+# XMK's nine fingers and XMD's four, mirrored about the middle so that K = 2.25 holds on one
+# centroid. A shared drain stripe takes two fingers of one device, so each group of letters is a
+# diffusion of its own.
+LIMIT_MIRROR = "KK D KK D K D KK D KK"
 
 
 def limit_mirror_row():
-    # XMK's four fingers around XMD's two in one diffusion, so K = 2 holds on one centroid
-    mirror = strip("nmos", "GND", [("LIM", "SENSE"), ("LIM", "GND"), ("LIM", "LIM"), ("LIM", "GND"),
-                                   ("LIM", "SENSE"), ("LIM", "GND")], LIMIT_W, LIMIT_L)
+    drains = {"K": "SENSE", "D": "LIM"}
+    groups = []
+    for group in LIMIT_MIRROR.split():
+        fingers = [("LIM", drains[group[0]]), ("LIM", "GND")][:len(group)]
+        groups.append(strip("nmos", "GND", fingers, LIMIT_W, LIMIT_L))
     xnb = nmos("GND", "BIASP", "IBIAS", XNB_W, XNB_L, 1)
-    return [ptap(LIMIT_W), ndummy(LIMIT_W, LIMIT_L, 1), mirror, ndummy(LIMIT_W, LIMIT_L, 1), ptap(LIMIT_W),
-            xnb, ptap(LIMIT_W)]
+    return ([ptap(LIMIT_W), ndummy(LIMIT_W, LIMIT_L, 1)] + groups
+            + [ndummy(LIMIT_W, LIMIT_L, 1), ptap(LIMIT_W), xnb, ptap(LIMIT_W)])
 
 
 def bias_pmos_row():
@@ -344,11 +362,8 @@ def draw_analog(canvas, x0, y0, band):
     The centre row of the pass array runs tracks over to the first spines between the heights in
     band, so a row with a track of those nets is moved up above it.
     """
-    first_bias, second_bias = bias_rows()
     stack = [
         (abl_row(), ["SENSE", "FILTER"], ["GND", "SENSE", "ADAPT"], ""),
-        (first_bias, ["IBIAS"], ["GND", "TAIL", "IBIAS", "CASC"], ""),
-        (second_bias, ["IBIAS"], ["GND", "TAIL", "IBIAS"], ""),
         (sink_row(), ["G7"], ["GND", "G7", "OUT"], ""),
     ]
     for units in pair_rows():
@@ -358,8 +373,6 @@ def draw_analog(canvas, x0, y0, band):
     ota_rows = len(stack)
     stack.append((bias_pmos_row(), ["BIASP"], ["VIN", "BIASP", "ABL_DRAIN", "LIMIT_DRAIN"], "well"))
     stack.append((limit_mirror_row(), ["LIM", "IBIAS"], ["GND", "LIM", "SENSE", "BIASP"], ""))
-    for units in limit_rows():
-        stack.append((units, ["IBIAS"], ["GND", "LIM"], ""))
 
     y = y0
     right = x0
@@ -396,6 +409,31 @@ def draw_analog(canvas, x0, y0, band):
                 canvas.via(left + TIE_WIDTH / 2, yt, 0, 1)
             y = ring_top + 0.1
     return right, ota_top, y
+
+
+# BIAS BLOCK
+# XMR copies XMB at its own length and finger, so their ratio holds whatever the threshold of a
+# 4 um device does at a corner. Its 310 fingers and the OTA's bias rows are one block of 4u/4u
+# fingers across the whole core, above the pass array and the resistors, so XMB sits amid copies
+# drawn alike: the two bias rows in the middle, XMR's other rows below and above them.
+def bias_block_rows():
+    below, above = xmr_rows()
+    first, second = bias_rows()
+    rows = [(units, ["GND", "LIM"]) for units in below]
+    rows += [(first, ["GND", "TAIL", "IBIAS", "CASC", "LIM"]), (second, ["GND", "TAIL", "IBIAS", "LIM"])]
+    rows += [(units, ["GND", "LIM"]) for units in above]
+    return rows
+
+
+def draw_bias_block(canvas, x0, y0):
+    """Rows of the bias block from (x0, y0) upward. Returns the right edge and the top."""
+    y = y0
+    right = x0
+    for units, tracks in bias_block_rows():
+        row_right, _, top, _ = canvas.row(x0, y, units, ["IBIAS"], [(net, 0.36) for net in tracks])
+        right = max(right, row_right)
+        y = top + ROW_GAP
+    return right, y - ROW_GAP
 
 
 # RESISTORS
@@ -452,8 +490,12 @@ def build():
     rf_top = draw_resistor(canvas, res_x, rg_top + 1.0, RF, RF_STRIPS, "SENSE", "FILTER")
     res_right = res_x + float(RF["l"].rstrip("u")) + 0.41
 
-    width = max(res_right, analog_right) + 2.0 + RING
-    height = max(array[3], rf_top) + 1.0 + RING
+    # The bias block spans the core above the pass array's ring and the resistors.
+    block_x = RING + 1.0
+    block_right, block_top = draw_bias_block(canvas, block_x, max(array[3], rf_top) + 1.0)
+
+    width = max(res_right, analog_right, block_right) + 2.0 + RING
+    height = block_top + 1.0 + RING
 
     # POWER STRAPS
     # Two VOUT and two VIN straps on TopMetal1 take each row's tracks up to a VIN bar at the foot

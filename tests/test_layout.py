@@ -187,34 +187,68 @@ def test_off_units_take_every_other_net_back_to_vin():
 
 def test_bias_rows_hold_xmt_xmb_and_xmn_with_xmt_and_xmb_on_one_centroid():
     rows = core.bias_rows()
-    tracks = ["GND", "TAIL", "IBIAS", "CASC"]
+    tracks = ["GND", "TAIL", "IBIAS", "CASC", "LIM"]
     found = placed([(units, ["IBIAS"], tracks) for units in rows])
     counts = {key: sum(k == key for k, _, _, _ in found) for key in {k for k, _, _, _ in found}}
-    assert counts == {("TAIL", "IBIAS"): 18, ("IBIAS", "IBIAS"): 2, ("CASC", "IBIAS"): 1}
+    assert counts == {("TAIL", "IBIAS"): 18, ("IBIAS", "IBIAS"): 2, ("CASC", "IBIAS"): 1,
+                      ("LIM", "IBIAS"): 2 * core.XMR_BIAS_ROW}
     xmt = centroid(found, [("TAIL", "IBIAS")])
     xmb = centroid(found, [("IBIAS", "IBIAS")])
+    xmr = centroid(found, [("LIM", "IBIAS")])
     assert xmt[0] == pytest.approx(xmb[0], abs=0.01)
+    assert xmr[0] == pytest.approx(xmb[0], abs=0.01)
 
 
-@pytest.mark.parametrize("count", [180, 18, 7])
-def test_limit_rows_hold_every_xmr_finger(monkeypatch, count):
-    monkeypatch.setattr(core, "XMR_FINGERS", count)
-    units = [unit for row in core.limit_rows() for unit in row if not unit.tap and not unit.dummy]
-    assert all((unit.d, unit.g, unit.s) == ("LIM", "IBIAS", "GND") for unit in units)
-    assert sum(unit.ng for unit in units) == count
-    assert all(unit.ng <= core.LIMIT_UNIT for unit in units)
+def block_fingers():
+    """Every finger of the bias block by drain and gate, with its row."""
+    found = []
+    for index, (units, _) in enumerate(core.bias_block_rows()):
+        found += [((unit.d, unit.g), index) for unit in units if not unit.tap and not unit.dummy]
+    return found
+
+
+@pytest.mark.parametrize("units", [155, 16, 17])
+def test_bias_block_holds_every_xmr_finger_at_xmbs_size(monkeypatch, units):
+    monkeypatch.setattr(core, "XMR_UNITS", units)
+    rows = core.bias_block_rows()
+    fingers_drawn = [unit for row, _ in rows for unit in row if not unit.tap and not unit.dummy]
+    assert all((unit.w, unit.l, unit.ng) == (core.BIAS_W, core.BIAS_L, 1) for unit in fingers_drawn)
+    xmr = [unit for unit in fingers_drawn if (unit.d, unit.g, unit.s) == ("LIM", "IBIAS", "GND")]
+    assert len(xmr) == 2 * units
+
+
+def test_xmb_sits_in_the_middle_rows_of_the_block():
+    found = block_fingers()
+    rows = len(core.bias_block_rows())
+    xmb_rows = {row for key, row in found if key == ("IBIAS", "IBIAS")}
+    xmr_rows = {row for key, row in found if key == ("LIM", "IBIAS")}
+    assert xmb_rows == {rows // 2 - 1, rows // 2} or xmb_rows == {(rows - 1) // 2, (rows + 1) // 2}
+    assert xmr_rows == set(range(rows))
+
+
+def test_a_block_too_small_for_the_bias_rows_is_refused(monkeypatch):
+    monkeypatch.setattr(core, "XMR_UNITS", core.XMR_BIAS_ROW - 1)
+    with pytest.raises(ValueError):
+        core.xmr_rows()
 
 
 def test_limit_mirror_shares_one_centroid():
     row = core.limit_mirror_row()
-    mirror = next(unit for unit in row if unit.fingers)
-    found = fingers(mirror)
-    positions = {drain: [index for index, (_, left, right) in enumerate(found) if drain in (left, right)]
-                 for drain in ("SENSE", "LIM")}
-    assert len(positions["SENSE"]) == 4 and len(positions["LIM"]) == 2
-    middle = (len(found) - 1) / 2
-    for drain, places in positions.items():
-        assert sum(places) / len(places) == pytest.approx(middle)
+    strips = [unit for unit in row if unit.fingers]
+    canvas = Canvas("case")
+    _, _, _, units_at = canvas.row(0.0, 0.0, row, ["LIM", "IBIAS"],
+                                   [(net, 0.36) for net in ["GND", "LIM", "SENSE", "BIASP"]])
+    places = {"SENSE": [], "LIM": []}
+    for unit, x in units_at:
+        if unit not in strips:
+            continue
+        pitch = 0.38 + unit.l
+        for k, (_, left, right) in enumerate(fingers(unit)):
+            for drain in places:
+                if drain in (left, right):
+                    places[drain].append(x + 0.34 + k * pitch + unit.l / 2)
+    assert len(places["SENSE"]) == 9 and len(places["LIM"]) == 4
+    assert sum(places["SENSE"]) / 9 == pytest.approx(sum(places["LIM"]) / 4, abs=0.001)
 
 
 def test_strip_draws_each_gate_apart():
@@ -230,5 +264,6 @@ def test_strip_draws_each_gate_apart():
 
 # THE CORE
 def test_core_fits_its_floorplan():
+    # 200 um wide; the height holds the bias block of XMR at XMB's size above the pass array.
     _, (width, height) = core.build()
-    assert width <= 200.0 and height <= 200.0
+    assert width <= 200.0 and height <= 300.0

@@ -623,6 +623,31 @@ def plot_startup(run, plt, path):
                    extra="the input current includes the charge of the 1 uF output capacitor"), path)
 
 
+def plot_short(run, plt, path):
+    # The first 20 us of the 200 us short, where the input current peaks before the limit holds,
+    # and the same time after the release.
+    figure, axes = plt.subplots(2, 2, figsize=(7, 5), sharex="col")
+    windows = (("short closes at 10 us", 8e-6, 30e-6), ("short released at 210.1 us", 208e-6, 300e-6))
+    for corner in CORNERS:
+        table = measure.read_wrdata(run.file("short", corner, "short_run.txt"))
+        time = table["time"].real
+        for column, (_, start, stop) in enumerate(windows):
+            inside = (time >= start) & (time <= stop)
+            axes[0][column].plot(1e6 * time[inside], -1e3 * table["i(VSUP)"].real[inside], color=COLOURS[corner],
+                                 linewidth=0.9, label=corner)
+            axes[1][column].plot(1e6 * time[inside], table["v(vout)"].real[inside], color=COLOURS[corner],
+                                 linewidth=0.9)
+    for column, (title, _, _) in enumerate(windows):
+        axes[0][column].set_title(title, fontsize=8)
+        axes[1][column].set_xlabel("time (us)")
+    axes[0][0].set_ylabel("input current (mA)")
+    axes[1][0].set_ylabel("VOUT (V)")
+    axes[0][0].legend(fontsize=7)
+    finish(figure, [axis for row in axes for axis in row], "VOUT shorted through 0.1 Ohm from 10 mA",
+           caption(run, "short", CORNERS, one_netlist(run, "short", CORNERS),
+                   extra="the peak is the pass device's current before the limit takes hold; the output capacitor discharges into the short, not from VIN"), path)
+
+
 def plot_noise(run, plt, path):
     figure, axis = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
@@ -714,6 +739,7 @@ DRAWINGS = {
     "psrr": plot_psrr,
     "step": plot_step,
     "startup": plot_startup,
+    "short": plot_short,
     "noise": plot_noise,
     "dropout": plot_dropout,
     "trim": plot_trim,

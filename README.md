@@ -6,7 +6,7 @@ off-chip capacitor (10 mOhm ESR), and draws under 5 uA of quiescent current. The
 a current-reusing current-mode OTA (CRCM-OTA) whose tail is raised by an adaptive bias loop that
 senses a 1:1000 copy of the load current. A 5-bit rhigh divider, trimmed once in production at 1 mA
 and 27 C, sets the output. Every device is sg13_hv. The OTA, the adaptive loop, the current limit
-and the buffer with the pass device are drawn as one core (kaylo_core, 177 x 183 um), and every
+and the buffer with the pass device are drawn as one core (kaylo_core, 177 x 280 um), and every
 regulator bench simulates that core as extracted. A Python model of the output error and noise,
 built from block runs at each corner, agrees with the transistors and gives the trim yield. The
 datasheet for integrators is doc/datasheet.rst.
@@ -59,11 +59,12 @@ The project holds these rows of its own:
 | gain_margin | gain margin, both loops closed | at least 10 dB | 11.42 dB | fast_hot, 10 mA, sample 15 | stab, 3 loads, 40 samples a corner | extracted core |
 | startup_final | end of start-up from the regulated point | at most 10 mV | 0.00001 mV | slow_cold | startup | extracted core |
 | startup_regulated | regulated point of the start-up bench from 1.200 V | at most 36 mV | 6.32 mV | slow_cold | startup | extracted core |
-| ilim_ma | current limit, the worse of the 10 % fall and the current into VOUT at ground | 15 to 40 mA | 21.9 mA (highest 32.1 mA) | tt, sample 36 | ilim, 40 samples a corner | extracted core |
-| ilim_ripple_pct | peak to peak of the limited current over its mean, VOUT shorted through 0.1 Ohm | at most 5 % | 0.0056 % | slow_cold | short | extracted core |
-| recover_us | release of the short to within 10 mV of regulation | at most 1000 us | 72.8 us | slow_cold | short | extracted core |
-| ilim_pm_deg | phase margin of the limit loop with VOUT shorted | at least 45 deg | 147.7 deg | fast_hot | ilim_loop | extracted core |
-| peak_iin_ma | peak input current of the start-up ramp | at most 40 mA | 30.5 mA | fast_hot | startup | extracted core |
+| ilim_ma | current limit, the worse of the 10 % fall and the current into VOUT at ground | 15 to 40 mA | 36.9 mA (lowest 25.0 mA) | slow_cold, sample 31 | ilim, 40 samples a corner | extracted core |
+| ilim_onset_ma | load where the output first lies 0.5 mV below its own load line through the 10 mA point | at least 15 mA | 16.1 mA | tt, sample 29 | ilim, 40 samples a corner | extracted core |
+| ilim_ripple_pct | peak to peak of the limited current over its mean, VOUT shorted through 0.1 Ohm | at most 5 % | 0.0117 % | slow_cold | short | extracted core |
+| recover_us | release of the short to within 10 mV of regulation | at most 1000 us | 56.5 us | tt | short | extracted core |
+| ilim_pm_deg | phase margin of the limit loop with VOUT shorted | at least 45 deg | 55.0 deg | fast_hot | ilim_loop | extracted core |
+| peak_iin_ma | peak input current of the start-up ramp | at most 40 mA | 36.4 mA | fast_hot | startup | extracted core |
 | iq_dropout | input current less the load at 10 uA, worst from 1.5 V down to 1.1 V | at most 25 uA | 18.4 uA | fast_hot | dropout | extracted core |
 | iq_dropout_rise | at 10 mA, the rise of input current less the load over its 1.5 V value | at most 25 uA | 1.63 uA | slow_cold | dropout | extracted core |
 | dropout (stretch) | VIN - VOUT at 10 mA where VOUT has fallen 1 % | at most 300 mV | 138.1 mV | fast_hot | dropout | extracted core |
@@ -74,10 +75,10 @@ The project holds these rows of its own:
 
 The core passes the kit's DRC deck and LVS (41 devices and 10 ports match) in
 signoff/kaylo_core.toml. The start-up peak input current was 45 to 61 mA before the current limit,
-and a shorted VOUT drew 144.5 mA at tt. With the limit the short bench holds a mean of 25.9 to 27.2 mA
-(ilim_mean_ma), and the output recovers 65 to 73 us after the short is released. In the first
-microseconds of the short, before the limit takes hold, the input current peaks at 50.7 mA
-(slow_cold) to 125.3 mA (fast_hot). No row bounds that peak.
+and a shorted VOUT drew 144.5 mA at tt. With the limit the short bench holds a mean of 30.2 to 30.8 mA
+(ilim_mean_ma), and the output recovers 55 to 57 us after the short is released. In the first
+microseconds of the short, before the limit takes hold, the input current peaks at 50.5 mA
+(slow_cold) to 125.1 mA (fast_hot). No row bounds that peak.
 The dropout rose from 92 mV to 123 to 138 mV with the cascode in the sense path.
 
 Four planted faults are judged by the sign-off runs: tests/faults/ota_output_mirror.patch (an
@@ -85,8 +86,8 @@ OTA output mirror on the wrong diode, in the schematic and the layout alike) by 
 (992 mV), tests/faults/sense_copy_on_vg.patch (the sense device drawn as a copy of Mb, drain on
 VG) by LVS, tests/faults/divider_sense_before_wire.patch (the divider sensing VOUT on the core's
 side of the 0.2 Ohm bus) by model_match (2.0 mV), and tests/faults/ilim_threshold_fingers.patch
-(the limit's XMR with 18 fingers instead of 180, in the schematic and the layout alike) by
-ilim_ma (4.7 to 6.8 mA over the 120 draws). A fifth planted
+(the limit's XMR with 16 units of XMB instead of 155, in the schematic and the layout alike) by
+function_tt (790.9 mV: the limit holds the load near 6 mA, below the 10 mA point). A fifth planted
 patch, the divider's taps numbered from the bottom of the string, is applied by
 tests/test_divider_fault.py, where the model's yield falls below 50 %. It has no fault entry,
 because trim_yield is a stretch row and a fault check judges no stretch row.
@@ -140,7 +141,7 @@ make targets, with their results in doc/records.rst.
 ![kaylo_core, drawn](doc/plots/kaylo_core_layout.png)
 
 The plot is made by layout/plot.py from the GDS that layout/kaylo_core.py writes (drawn layout,
-no simulation). The core is 177.0 x 183.0 um and holds every device of kaylo_ota, kaylo_abl,
+no simulation). The core is 177.0 x 280.2 um and holds every device of kaylo_ota, kaylo_abl,
 kaylo_ilim and kaylo_buffer:
 
 - Mp is 18 rows of three 18-unit segments and a centre row, with dummy fingers at the row ends
@@ -156,8 +157,11 @@ kaylo_ilim and kaylo_buffer:
   rows of single fingers in which each ratioed mirror (M4a:M4b, M5a:M5b, M4c:M6a, M5c:M6b) has
   its diode and its output on one centroid. M7a and M7b are interdigitated, and so are XMT and
   the OTA's XMB over two bias rows, the first of which also holds XMN.
-- XMR of the limit is four rows of 15-finger units between substrate taps. XMK and XMD share one
-  diffusion beside XNB, and XPB sits between the two XPA in a PMOS row.
+- XMR of the limit is 155 units of the OTA's XMB (310 fingers of 4u/4u) in one block with the
+  bias rows, across the core above the pass array and the resistors: XMT, XMB and XMN in the
+  middle two rows among 32 XMR fingers, and 28 XMR fingers in each other row, with substrate
+  taps every six fingers. XMK's nine fingers and XMD's four are mirrored about one centroid
+  beside XNB, and XPB sits between the two XPA in a PMOS row.
 - RF and RG are rhigh serpentines with dummy strips above the rows, and CF lies over the OTA.
 - VIN and VOUT run on TopMetal2 bars over the array, and a substrate tie ring closes the core.
 
@@ -171,7 +175,7 @@ kaylo_ilim and kaylo_buffer:
 | VOUT, IBIAS, VIN, GND | as the pins |
 
 OUT and VG, and TAIL and ADAPT, stay apart in the core so that the stab bench can open both loops
-outside it. Magic extracts the core as 1,673 MOS fingers (224 of them shorted dummies) and 185
+outside it. Magic extracts the core as 1,822 MOS fingers (236 of them shorted dummies) and 192
 capacitors. layout/extracted.py merges the parallel fingers into 44 devices, keeps every capacitor
 and restates the cells' operating-point hints. layout/rules.py measures LU.b and the wide-metal
 spacing rules on the GDS as well as the kit's deck. layout/centroids.py extracts every finger of
@@ -196,6 +200,9 @@ The model bench runs on its own with `signoff sim signoff/kaylo.toml model --cor
 `make model-noise` (with `CORNER=`) make the model records from that run, and
 `make plots RUN=folder` draws the datasheet's curves and its table of characteristics from one
 sign-off run's folder (it needs matplotlib, which CI does not install).
+`make ilim-bias` runs the ilim bench (40 seeds) and the iq bench at tt with IBIAS at 80 and 120 nA
+(`IBIAS_VALUES=` for others) and prints the limit's onset, its short current and Iq; the results
+are in doc/records.rst.
 
 `make reg CORNER=slow_cold` (or any bench name) runs one bench at one corner, `SAMPLES=40` adds
 the fixed-seed mismatch runs, `make extract` draws the core into build/layout/ and reduces its
@@ -232,7 +239,7 @@ The seconds of each bench in the last CI run are in doc/records.rst.
 | startup | 100 us supply ramp into 120 kOhm and into 120 Ohm, 2 ms each | settle_us, final_err_mv, op_err_mv, peak_iin_ma |
 | noise | .noise at 1 mA, 10 Hz to 100 kHz | vn_uvrms |
 | dropout | VIN from 1.5 V down to 1.1 V at 10 uA and 10 mA | dropout_mv, iq_1v3_ua, iq_dropout_ua, iq_dropout_rise_ua |
-| ilim | dc sweep of the load from 10 mA up to 400 mA, then VOUT held at ground through 1 mOhm | ilim_ma, the worse of ilim_fall_ma (output 10 % below its 10 mA value) and ilim_short_ma |
+| ilim | one dc sweep of the load from 10 mA to 50 mA (a current sink above 1.1 V, a conductance below), then a conductance on VOUT closed to 1 mOhm | ilim_onset_ma (0.5 mV below the output's own load line), ilim_drop_ma, and ilim_ma, the worse of ilim_fall_ma (output 10 % below its 10 mA value) and ilim_short_ma |
 | short | 0.1 Ohm bench switch on VOUT at 10 mA for 200 us, then released, 1.05 ms after | ilim_ripple_pct, recover_us, ilim_mean_ma, peak_iin_ma |
 | ilim_loop | kaylo_core with VOUT shorted through 0.1 Ohm, opened between ADAPT and TAIL (double injection) | ilim_pm_deg, ilim_fc_khz, ilim_dc_gain_db |
 | model | block runs at three temperatures, 30 mismatch runs, the regulator at three loads and its .noise, 1000 model dies through the trim | match_mv, yield_pct, noise_model_uvrms, noise_tran_uvrms |
