@@ -333,3 +333,26 @@ Eighty antialiased trim curves (40 seeds at two loads) made a 101 kB PNG, so the
 the median with a band from the least to the greatest. The first point of 34 of the 360 trimmed
 sweeps, the trim point itself, lies 0.14 to 0.31 mV off the smooth curve, likely from an
 operating point converged only to reltol 1e-4, so the line plot leaves the 1 mA stretch out.
+
+The limit's onset and the ilim sweep
+------------------------------------
+
+The review read the onset as the load where the output lies 0.5 mV below its 10 mA value. With
+XMR raised past any reach of the sweep (300 units and K = 4, no limit below 42 mA), that point
+still came at 12.4 mA at slow_cold and near 15 mA at tt: the loop's own load regulation, about
+0.2 mV/mA at ss, 1.5 V, -20 C and 0.1 mV/mA at tt. The first point of the sweep also lay 0.2 mV
+above the curve of the points after it at tt (ngspice's reltol of 1e-4 at 1.2 V; with 1e-6 it
+fell on the curve). The onset is therefore read against the output's own load line, fitted from
+10 to 11 mA, and the sweep starts two steps below 10 mA so that the 10 mA point comes from its
+neighbour. The plain 0.5 mV drop is printed beside it as ilim_drop_ma.
+
+Nearly all of the ilim bench's time went to fresh operating points, not to the 320 points of its
+sweep (about 3 ms each): the first point after failed gmin stepping, the short's own point, and
+one where the output left regulation. There an ideal sink has no solution until it gives way near
+0.4 V, so continuation failed and ngspice started again, at slow_cold and with the new threshold
+at tt through its 2 ms transient. Steps of 4.7 % instead of 1.2 % made the run slower. The sink
+now turns into a conductance below 1.1 V, which follows the limited output down, fold-back and
+all, and a conductance on VOUT closes the short at the end of the same sweep; the first point
+goes to source stepping at once. On the same netlists a run took 1.6 to 3.0 s against 11.7 to
+13.4 s at tt and 7.4 to 7.5 s against 30 to 35 s at slow_cold, where the first point still needs
+the transient fallback, with the same fall and short currents to within the sweep's interpolation.
