@@ -315,10 +315,11 @@ Known limits
 ------------
 
 - **Dropout.** Below the 1.5 V floor the output holds until VIN - VOUT reaches the dropout
-  voltage in the table. The regulator's own current stays bounded there, at most 18.4 uA
-  beyond a 10 uA load and at most 1.6 uA above its 1.5 V value at 10 mA, over 1.5 V down to
-  1.1 V at every corner (dropout bench, extracted core). A battery that sags below 1.5 V
-  therefore drains at about the quiescent current plus that bound.
+  voltage in the table. The regulator's own current stays bounded there, over 1.5 V down to
+  1.1 V at every corner (dropout bench, extracted core): at most 19.4 uA beyond a 10 uA load and
+  at most 4.8 uA above its 1.5 V value at 10 mA without mismatch, and 21.7 and 15.1 uA over
+  40 seeds a corner. A battery that sags below 1.5 V therefore drains at about the quiescent
+  current plus that bound.
 - **Current limit.** The limit leaves the output alone up to at least 16.1 mA: its onset, where
   the output first lies 0.5 mV below the line of its own load regulation, is 16.1 to 23.4 mA
   over the three corners and 40 seeds, and the output is 10 % low or the short current is

@@ -275,8 +275,9 @@ shunt stays until they are.
 Dropout with mismatch
 ---------------------
 
-``signoff sim signoff/kaylo.toml dropout --corner tt,slow_cold,fast_hot --samples 40 -j 2`` on
-the extracted core, with rshunt, seeds 1 to 40 at each corner:
+``signoff sim signoff/kaylo.toml dropout --corner tt,slow_cold,fast_hot --samples 40 -j 6`` on
+the extracted core with XM8R at an eighth of a finger and the limit's threshold at 155 units,
+with rshunt, seeds 1 to 40 at each corner:
 
 .. list-table::
    :header-rows: 1
@@ -286,15 +287,15 @@ the extracted core, with rshunt, seeds 1 to 40 at each corner:
      - Worst of 120 draws
      - Limit
    * - iq_dropout_ua
-     - 18.37 uA (fast_hot)
-     - 21.28 uA (fast_hot, seed 13)
+     - 19.35 uA (fast_hot)
+     - 21.72 uA (fast_hot, seed 1)
      - at most 25 uA
    * - iq_dropout_rise_ua
-     - 1.625 uA (slow_cold)
-     - 7.318 uA (slow_cold, seed 7)
+     - 4.761 uA (slow_cold)
+     - 15.09 uA (slow_cold, seed 4)
      - at most 25 uA
 
-The rise is zero in every draw at tt and fast_hot, where the input current at 10 mA is highest at
-1.5 V. The dropout itself spans 112.1 to 150.0 mV over the draws. In 48 of the 123 runs (39 at
-slow_cold, 8 at tt, the nominal slow_cold run) the bench's first operating point came from its
-own 2 ms transient fallback, which its post accepts.
+The dropout itself spans 100.9 to 131.2 mV over the draws. In 45 of the 123 runs the bench's
+first operating point came from its own 2 ms transient fallback, which its post accepts. The same
+run before the cascode replica had XM8R gave 21.28 and 7.32 uA, and with XM8R at a quarter of a
+finger 24.9 and 22.7 uA (doc/failures.rst, "Cascode replica at full load").
