@@ -408,3 +408,72 @@ D16, P4 and P5 to the macro drawn whole. Neither is built yet, and both stand in
      - CI time: step 4 adds 250 to 350 CPU s.
      - A CPU table before each step lands.
      - the CPU table by bench in doc/records.rst, from the .ci/run of this step
+
+Review of the protection as built
+---------------------------------
+
+The current limit, the sense cascode, the dropout bounds and the repaired core were read against
+their runs on the extracted core, with two clean-clone sign-off runs, a supply ramp at one
+crossing and three layout builds at once run beside them. The rows below are that review's
+findings and what this project did with each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - A clean-clone sign-off run ended SIGNOFF FAIL with every row met. Two planted faults build
+       the core at once, and the kit's PCell library writes and deletes its preprocessed modules
+       under fixed names in the system temp folder (FileNotFoundError).
+     - layout/draw.py imports the PCell library with a temp folder of its own.
+     - tests/test_layout_builds.py (three builds at once, three equal GDS files); .ci/run on a
+       clean clone
+   * - E2
+     - The limit's onset lay at 12.2 mA at tt. XMR (L = 1 um) copied XMB (L = 4 um), so its
+       ratio moved with the threshold shift between lengths and with IBIAS.
+     - XMR is 155 units of XMB at its length and finger, drawn in one block with it, and K is
+       2.25. The onset is read against the output's own load line, because the loop alone
+       droops 0.5 mV by 12.4 mA at slow_cold with no limit at all; the plain 0.5 mV drop is
+       printed as ilim_drop_ma. The core grew from 177 x 183 um to 177 x 280 um, past the
+       plan's 200 x 200 um.
+     - rows ilim_onset_ma (at least 15 mA) and ilim_ma (15 to 40 mA), ilim bench, 40 seeds at
+       three corners; ``make ilim-bias`` (IBIAS at 80 and 120 nA, doc/records.rst); the IBIAS
+       range in the datasheet
+   * - E3
+     - Into a short from 10 mA the supply current peaks at 50 to 125 mA before the limit holds.
+     - The short bench prints the peak and the time above 40 mA, and the datasheet shows the
+       transient.
+     - short bench (peak_iin_ma, iin_over_40ma_us), plot short.png
+   * - E4
+     - An integrator's deck with the simulator's own options finds no operating point at ss,
+       1.5 V, -20 C and falls back to a transient that leaves VOUT near 0.14 V.
+     - Not fixed. Two recorded attempts found no fold or second state and no cell hint that
+       holds at every corner (doc/failures.rst). rshunt stays in both configurations, with the
+       runs that show why in doc/records.rst.
+     - row op_fallbacks (op bench, the plain deck with the configuration's options taken out),
+       unmet at slow_cold and listed in signoff/pending; crossing_op_fallbacks in
+       benches/crossings.toml
+   * - E5
+     - The cascode replica XMD carried 50 nA while each cascode unit carried about 1 uA at
+       10 mA, so the copy fell to 0.92 of 1:1000 at slow_cold.
+     - XM8R, an eighth of an XM8B finger, adds an eightieth of the sense current to XMD. A
+       larger XM8R held the drain closer to VOUT but let the tail follow XMP in dropout, so the
+       drain still sits about 60 to 75 mV above VOUT at 10 mA and the cell says so.
+     - row abl_copy (copy bench, at least 0.95 at three corners); dropout with 40 seeds a corner
+       in doc/records.rst
+   * - E6
+     - The sign-off run took 1,657 s of wall time on 8 cores, within 2.5 minutes of the budget.
+       The ilim bench took 16.6 to 19.8 s a run, and the limit's planted fault reran its 120
+       runs.
+     - The ilim sweep follows the output through the fall and closes the short by continuation
+       (about 5 s a run). The limit's planted fault is aimed at function_tt (one reg run).
+     - the CPU table by bench in doc/records.rst and the test line of the README, from the last
+       .ci/run
+
+The dropout bench was also run with mismatch (doc/records.rst). XMT's cut by a whole unit for
+40 nA of cascode bias was not revisited here; it belongs with the quiescent current of the macro
+step.

@@ -434,9 +434,9 @@ is narrower than any load-independent hint can be.
 All figures below come from the op bench's deck with the configuration's options taken out of
 the header, on the extracted core at tt, slow_cold and fast_hot and on the schematic cells at
 the seven crossings (ss_cold_1v5, ss_cold_1v5_bcs, ss_cold_2v0, ff_hot_1v5, ss_bcs, ff_wcs,
-ff_cold_2v0). The op bench stops on the crossings configuration today, because the deck
-includes none of the cells that the schematic netlist defines, so there the deck was put
-together by hand in the same way. The diagnostic decks were run by hand and are not part of
+ff_cold_2v0). The op bench then stopped on the crossings configuration, because the deck
+included none of the cells that the schematic netlist defines, so there the deck was put
+together by hand in the same way. The bench has since been mended. The diagnostic decks were run by hand and are not part of
 the project.
 
 No fold and no second state
@@ -486,8 +486,7 @@ start must be at slow_cold and 10 mA:
 The loop nodes hardly move with load or corner (VOUT 1.193 to 1.199 V, FB 0.895 to 0.899 V),
 but the bias nodes do, over the 30 points:
 
-========  ========
-
+========  ===============
 Node      Solution (V)
 ========  ===============
 VG        0.466 to 1.721
@@ -544,7 +543,7 @@ A cell hint cannot cure this, and the circuit shows no fold or second state that
 change would remove. What converges at these points is a start within about 50 mV of the
 solution on every node, or rshunt for source stepping. Both belong to the simulator setup
 and not to the cells. The row op_fallbacks stays open with this record.
-=======
+
 The limit's onset and the ilim sweep
 ------------------------------------
 
