@@ -74,6 +74,19 @@ def fallen_at_start(load, vout):
     return bool(vout[0] < (1 - FALL) * VOUT_NOMINAL_V and load[0] <= START_LOAD_A * (1 + START_LOAD_TOLERANCE))
 
 
+def sweep_from_start(load, vout):
+    """The sweep as arrays, and whether its output is already FALL low at the first point. A
+    sweep that is neither that nor a regulated 10 mA start is refused."""
+    load = np.asarray(load, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if len(load) < 2 or load.shape != vout.shape:
+        raise measure.MeasureError("the load sweep has fewer than two points")
+    if fallen_at_start(load, vout):
+        return load, vout, True
+    check_start(load, vout)
+    return load, vout, False
+
+
 def load_line(load, vout):
     """Slope (V/A, negative for a drooping output) of the output's own load regulation, fitted
     over the points from the first one up to REGULATION_SPAN_A above it."""
@@ -93,13 +106,9 @@ def onset_current(load, vout):
     than REGULATION_MAX_OHM is the limit's own, so its onset lies at or below 10 mA; so does the
     onset of an output already FALL below nominal at the first point.
     """
-    load = np.asarray(load, dtype=float)
-    vout = np.asarray(vout, dtype=float)
-    if len(load) < 2 or load.shape != vout.shape:
-        raise measure.MeasureError("the load sweep has fewer than two points")
-    if fallen_at_start(load, vout):
+    load, vout, fallen = sweep_from_start(load, vout)
+    if fallen:
         return float(load[0])
-    check_start(load, vout)
     slope = load_line(load, vout)
     if -slope > REGULATION_MAX_OHM:
         print(f"ilim_post: the output falls {-slope * 1e3:.3g} mV/mA from 10 mA on, so the onset lies "
@@ -112,13 +121,9 @@ def onset_current(load, vout):
 def drop_current(load, vout):
     """Load current at which the output first lies ONSET_DROP_V below its 10 mA value, the
     regulator's own load regulation included."""
-    load = np.asarray(load, dtype=float)
-    vout = np.asarray(vout, dtype=float)
-    if len(load) < 2 or load.shape != vout.shape:
-        raise measure.MeasureError("the load sweep has fewer than two points")
-    if fallen_at_start(load, vout):
+    load, vout, fallen = sweep_from_start(load, vout)
+    if fallen:
         return float(load[0])
-    check_start(load, vout)
     return first_crossing(load, vout, vout[0] - ONSET_DROP_V, "0.5 mV drop")
 
 
@@ -126,17 +131,13 @@ def fall_current(load, vout):
     """Load current at which the output, walked up from the regulated 10 mA point at the start of
     the sweep, first falls FALL below its value there (linear between the two points around it),
     or the first point's current where the output is already FALL below nominal there."""
-    load = np.asarray(load, dtype=float)
-    vout = np.asarray(vout, dtype=float)
-    if len(load) < 2 or load.shape != vout.shape:
-        raise measure.MeasureError("the load sweep has fewer than two points")
+    load, vout, fallen = sweep_from_start(load, vout)
     # A part that cannot carry the start load is already 10 % low at the first point, where the
     # bench's sink has given way below 10 mA. Its fall lies at or below that point's current.
-    if fallen_at_start(load, vout):
+    if fallen:
         print(f"ilim_post: VOUT is {vout[0]:.4f} V at the first point, so the fall lies at or below "
               f"{load[0] * 1e3:.4g} mA", file=sys.stderr)
         return float(load[0])
-    check_start(load, vout)
     # At slow_cold the limit folds back a little, so below the sink's knee the current falls
     # back while the output drops. The points above the knee must rise.
     return first_crossing(load, vout, (1 - FALL) * vout[0], f"{FALL:.0%} fall")
