@@ -298,9 +298,9 @@ Each plot names the bench, corners, seeds and sign-off run that made it.
 
 .. figure:: plots/short.png
 
-   VOUT shorted through 0.1 Ohm from 10 mA for 200 us, with the input current (short bench):
-   the peak in the first microseconds, 50.5 mA at slow_cold to 125.1 mA at fast_hot, then the
-   limited 30.2 to 30.8 mA, and the recovery after the release.
+   VOUT shorted through 0.1 Ohm from 10 mA, the first 20 us, with the input current (short
+   bench): the peak in the first microseconds, 50.2 mA at slow_cold to 124.6 mA at fast_hot,
+   then the limited 30.2 to 30.8 mA. The dotted line is 40 mA.
 
 .. figure:: plots/noise.png
 
@@ -320,23 +320,24 @@ Known limits
   at most 4.8 uA above its 1.5 V value at 10 mA without mismatch, and 21.7 and 15.1 uA over
   40 seeds a corner. A battery that sags below 1.5 V therefore drains at about the quiescent
   current plus that bound.
-- **Current limit.** The limit leaves the output alone up to at least 16.1 mA: its onset, where
-  the output first lies 0.5 mV below the line of its own load regulation, is 16.1 to 23.4 mA
+- **Current limit.** The limit leaves the output alone up to at least 15.9 mA: its onset, where
+  the output first lies 0.5 mV below the line of its own load regulation, is 15.9 to 20.5 mA
   over the three corners and 40 seeds, and the output is 10 % low or the short current is
-  reached at 25.0 to 36.9 mA (ilim bench, extracted core). The regulator's own droop is separate:
-  0.5 mV below the 10 mA value comes at 12.2 to 16.9 mA with or without the limit (ilim_drop_ma,
-  most of it at slow_cold, 1.5 V). A shorted VOUT draws a mean of 30.2 to 30.8 mA without
+  reached at 24.9 to 35.7 mA (ilim bench, extracted core). The regulator's own droop is separate:
+  0.5 mV below the 10 mA value comes at 12.5 to 16.7 mA with or without the limit (ilim_drop_ma,
+  lowest at slow_cold, 1.5 V). A shorted VOUT draws a mean of 30.2 to 30.8 mA without
   sustained ringing, and the output returns to regulation 55 to 57 us after the short is
   released (short bench, extracted core). In the first microseconds of a short, before the limit
-  takes hold, the input current peaks at 50.5 to 125.1 mA.
+  takes hold, the input current peaks at 50.2 mA (slow_cold) to 124.6 mA (fast_hot) and stays
+  above 40 mA for 3.6 to 6.7 us (iin_over_40ma_us).
 - **Bias current.** The limit's threshold is a copy of the IBIAS current (155 units of the OTA's
   bias diode), so the onset and the short current scale with it. The onset stays above the
   10 mA full load for IBIAS of 70 nA and more. This was found at tt on the 40 seeds of the ilim
-  bench with IBIAS moved (``make ilim-bias`` and runs at 60 to 75 nA, doc/records.rst): the
-  lowest onset is 11.45 mA at 70 nA, while at 65 nA three draws already limit at 10 mA. At
-  120 nA the worst short current is 42.4 mA, above the 40 mA of the limit's row, and Iq is
+  bench with IBIAS moved (``make ilim-bias`` and runs at 65 to 75 nA, doc/records.rst): the
+  lowest onset is 11.34 mA at 70 nA, while at 65 nA one draw already limits at 10 mA. At
+  120 nA the worst short current is 41.0 mA, above the 40 mA of the limit's row, and Iq is
   4.16 uA.
-- **Inrush.** During the supply ramp the limit holds the input current to at most 36.4 mA
+- **Inrush.** During the supply ramp the limit holds the input current to at most 36.3 mA
   (startup bench, extracted core) while the output capacitor charges. The battery and its wiring
   must supply this for tens of microseconds.
 - **Noise.** The noise figures and the noise plot are small-signal estimates from .noise,

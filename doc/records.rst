@@ -100,8 +100,8 @@ follow the IBIAS pin. ``make ilim-bias`` runs the ilim bench on its 40 seeds and
 tt with IBIAS at 80 and 120 nA (``signoff sim signoff/kaylo.toml ilim iq --corner tt --at
 ibias=80n,120n``, the fixture's ``ibias`` parameter) and prints the onset, the short current and
 Iq; ``IBIAS_VALUES=...`` picks other values. The runs are on the extracted core with the divider
-and the top level as schematic. The 100 nA figures are from ``signoff sim signoff/kaylo.toml ilim
-iq`` on the same netlists, the same seeds. Ranges are the lowest and highest of the 40 draws.
+and the top level as schematic, and the 100 nA figures are those of the last CI run on the same
+netlists and seeds. Ranges are the lowest and highest of the 40 draws.
 
 .. list-table::
    :header-rows: 1
@@ -112,39 +112,45 @@ iq`` on the same netlists, the same seeds. Ranges are the lowest and highest of 
      - ilim_ma
      - iq_ua
    * - 80 nA
-     - 12.97 to 16.25
-     - 20.70 to 29.19
-     - 19.89 to 29.19
+     - 12.78 to 15.42
+     - 20.77 to 28.01
+     - 19.90 to 26.83
      - 3.11
    * - 100 nA
-     - 16.11 to 20.13
-     - 25.88 to 35.74
-     - 24.96 to 35.74
-     - 3.63
+     - 15.91 to 19.09
+     - 25.90 to 34.44
+     - 24.89 to 34.44
+     - 3.64
    * - 120 nA
-     - 19.33 to 24.15
-     - 31.18 to 42.35
-     - 31.18 to 42.35
+     - 19.13 to 22.88
+     - 31.13 to 40.96
+     - 31.13 to 40.96
      - 4.16
 
-The onset and the short current scale with IBIAS, about 0.16 mA and 0.27 mA a nanoampere at
-the extremes. At 80 nA the onset row (at least 15 mA) fails on 36 of the 40 draws; at 120 nA one
-draw shorts at 42.35 mA, above ilim_ma's 40 mA. Runs of the ilim bench alone at 60, 65, 70 and
-75 nA (``--at ibias=60n,65n`` and ``ibias=70n,75n``, same seeds) put the lowest onset at 10.0 mA
-(the limit already pulling at the 10 mA point: 15 draws at 60 nA, 3 at 65 nA), 11.45 mA and
-12.20 mA, so the onset stays above the 10 mA full load for IBIAS of 70 nA and more.
+The onset and the short current scale with IBIAS. At 80 nA the onset row (at least 15 mA) fails
+on 35 of the 40 draws, and at 120 nA two draws short at more than ilim_ma's 40 mA. Runs of the
+ilim bench alone at 65, 70 and 75 nA (``--at ibias=65n,70n,75n``, same seeds) put the lowest
+onset at 10.0 mA (one draw at 65 nA limits at the 10 mA point), 11.34 mA and 12.01 mA, so the
+onset stays above the 10 mA full load for IBIAS of 70 nA and more at tt.
 
 CPU time of the CI run
 ----------------------
 
-The last .ci/run on a clean clone with an empty HOME took 1,191 s on 8 cores, with 6,512 CPU
-seconds of user time and 123 of system time for all that it ran (pytest, the core drawn and
-extracted, and both sign-off runs with their planted faults). Both configurations ended SIGNOFF
-PASS. .ci/run prints the tables below with kaylo/cpu_table.py, which takes each run's time from
-the first to the last file it wrote. Each run is one single-threaded ngspice process or a script
-around one, but eight ran at once, so the seconds are wall time under load rather than CPU time.
-They compare benches within the run. The planted faults (420 s in kaylo, 4 s in kaylo_core) run
-outside these tables.
+The last .ci/run on a clean clone with an empty HOME took 886 s on 8 cores, with 6,207 CPU
+seconds of user time and 120 of system time for all that it ran (pytest, the core drawn and
+extracted, and both sign-off runs with their planted faults). signoff/kaylo.toml ended SIGNOFF
+OPEN (op_fallbacks, pending) and signoff/kaylo_core.toml SIGNOFF PASS. .ci/run prints the tables
+below with kaylo/cpu_table.py, which takes each run's time from the first to the last file it
+wrote. Each run is one single-threaded ngspice process or a script around one, but eight ran at
+once, so the seconds are wall time under load rather than CPU time. They compare benches within
+the run. The planted faults (44 s in kaylo, 7 s in kaylo_core) run outside these tables.
+
+Against the run before this change (1,191 s, 6,512 CPU s user), the ilim bench fell from 1,684 to
+510 s (14.0 to 4.2 s a run) and the faults from 420 to 44 s, because the limit's planted fault is
+now caught by one reg run at tt. The stab bench took 4,083 s against 2,854 s (11.3 against 7.9 s
+a run) with no change to its deck. We did not trace that rise; each of its three operating points
+a run needs gmin or source stepping (doc/failures.rst, "Fresh operating point, second attempt"),
+and the circuit changed around them.
 
 signoff/kaylo.toml:
 
@@ -157,64 +163,72 @@ signoff/kaylo.toml:
      - Seconds a run
    * - stab
      - 360
-     - 2854
-     - 7.9
-   * - ilim
-     - 120
-     - 1684
-     - 14.0
+     - 4083
+     - 11.3
    * - trim
      - 120
-     - 676
-     - 5.6
+     - 884
+     - 7.4
+   * - ilim
+     - 120
+     - 510
+     - 4.2
    * - offset
      - 40
-     - 121
-     - 3.0
+     - 140
+     - 3.5
    * - model
      - 3
-     - 100
-     - 33.5
+     - 106
+     - 35.4
    * - short
      - 3
-     - 53
-     - 17.8
+     - 72
+     - 24.0
    * - startup
      - 3
-     - 37
-     - 12.3
+     - 51
+     - 16.9
    * - ilim_loop
      - 3
-     - 30
-     - 9.9
-   * - noise
-     - 3
-     - 25
-     - 8.3
+     - 49
+     - 16.5
    * - dropout
      - 3
-     - 19
-     - 6.3
+     - 32
+     - 10.8
+   * - op
+     - 3
+     - 26
+     - 8.7
+   * - noise
+     - 3
+     - 16
+     - 5.4
    * - step
      - 3
-     - 10
-     - 3.3
-   * - iq
-     - 1
-     - 4
-     - 4.2
+     - 14
+     - 4.6
+   * - copy
+     - 3
+     - 6
+     - 2.1
    * - reg
      - 3
-     - 4
-     - 1.2
+     - 6
+     - 2.1
+   * - iq
+     - 1
+     - 6
+     - 5.7
    * - psrr
      - 3
-     - 4
-     - 1.2
+     - 6
+     - 1.9
    * - all
-     - 668
-     - 5621
-     -
+     - 674
+     - 6007
+     - 
 
 signoff/kaylo_core.toml:
 
@@ -227,75 +241,17 @@ signoff/kaylo_core.toml:
      - Seconds a run
    * - stab
      - 9
-     - 75
-     - 8.4
+     - 117
+     - 13.0
    * - rules
      - 3
-     - 32
-     - 10.5
+     - 52
+     - 17.2
    * - centroids
      - 3
-     - 4
-     - 1.4
+     - 6
+     - 2.0
    * - all
      - 15
-     - 111
-     -
-
-Node shunt
-----------
-
-Both configurations keep rshunt=1e15 in their simulator options. We tried taking it out, and the
-op bench then finds no operating point at slow_cold and 10 mA on the extracted core, where it
-converges with the shunt. ngspice can raise rshunt by a later option but not remove it, so under
-signoff/kaylo.toml the op bench runs with the shunt and the crossings run without it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - With rshunt
-     - Without rshunt
-   * - op, slow_cold, 10 mA into 120 Ohm
-     - 1.1937 V, no fallback
-     - 0.1384 V after the 10 us transient fallback
-   * - op, tt and fast_hot, three loads
-     - 1.1942 to 1.1984 V, no fallback
-     - the same
-   * - trim, slow_cold, samples 1 to 17
-     - not run here
-     - 3.41 to 5.85 mV, every sweep point solved
-
-The trim run without the shunt (``signoff sim signoff/kaylo.toml trim --corner
-slow_cold,fast_hot --samples 40 -j 2``) was stopped after 17 finished draws at slow_cold. In 8 of
-them the first operating point needed the bench's own 2 ms transient fallback. The fast_hot
-draws, stab, reg, startup, iq, dropout, short and ilim were not run without the shunt, so the
-shunt stays until they are.
-
-Dropout with mismatch
----------------------
-
-``signoff sim signoff/kaylo.toml dropout --corner tt,slow_cold,fast_hot --samples 40 -j 6`` on
-the extracted core with XM8R at an eighth of a finger and the limit's threshold at 155 units,
-with rshunt, seeds 1 to 40 at each corner:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Nominal, worst corner
-     - Worst of 120 draws
-     - Limit
-   * - iq_dropout_ua
-     - 19.35 uA (fast_hot)
-     - 21.72 uA (fast_hot, seed 1)
-     - at most 25 uA
-   * - iq_dropout_rise_ua
-     - 4.761 uA (slow_cold)
-     - 15.09 uA (slow_cold, seed 4)
-     - at most 25 uA
-
-The dropout itself spans 100.9 to 131.2 mV over the draws. In 45 of the 123 runs the bench's
-first operating point came from its own 2 ms transient fallback, which its post accepts. The same
-run before the cascode replica had XM8R gave 21.28 and 7.32 uA, and with XM8R at a quarter of a
-finger 24.9 and 22.7 uA (doc/failures.rst, "Cascode replica at full load").
+     - 175
+     - 

@@ -38,17 +38,17 @@ top-level wires as schematic.
 
 | Row | Figure | Limit | Worst | Margin | Where | Run | Netlist |
 |---|---|---|---|---|---|---|---|
-| function_tt | untrimmed output error, code 16, worst load | at most 36 mV | 5.76 mV | 30.2 mV | tt | reg | extracted core |
-| function | the same at every corner | at most 36 mV | 6.33 mV | 29.7 mV | slow_cold | reg | extracted core |
-| vout_trimmed | trimmed output error over 1.5 to 2.0 V, -20 to 85 C, 10 uA to 10 mA | at most 15 mV | 5.99 mV | 9.0 mV | tt, sample 26 | trim, 40 samples a corner | extracted core |
-| offset_sigma | OTA input offset sigma in the closed loop at 1 mA | at most 4 mV | 1.39 mV | 2.61 mV | tt | offset, 40 samples | extracted core |
-| phase_margin | phase margin, both loops closed | at least 45 deg | 67.9 deg | 22.9 deg | fast_hot, 10 mA, sample 9 | stab, 3 loads, 40 samples a corner | extracted core |
-| core_phase_margin | the same around the core alone | at least 45 deg | 69.0 deg | 24.0 deg | fast_hot, 10 mA | stab, 3 loads, no samples | extracted core |
-| undershoot | 10 uA to 10 mA step, 100 ns edges | at most 60 mV | 41.7 mV | 18.3 mV | slow_cold | step | extracted core |
+| function_tt | untrimmed output error, code 16, worst load | at most 36 mV | 5.73 mV | 30.3 mV | tt | reg | extracted core |
+| function | the same at every corner | at most 36 mV | 6.14 mV | 29.9 mV | slow_cold | reg | extracted core |
+| vout_trimmed | trimmed output error over 1.5 to 2.0 V, -20 to 85 C, 10 uA to 10 mA | at most 15 mV | 5.78 mV | 9.2 mV | slow_cold, sample 12 | trim, 40 samples a corner | extracted core |
+| offset_sigma | OTA input offset sigma in the closed loop at 1 mA | at most 4 mV | 1.67 mV | 2.33 mV | tt | offset, 40 samples | extracted core |
+| phase_margin | phase margin, both loops closed | at least 45 deg | 67.5 deg | 22.5 deg | fast_hot, 1 mA, sample 17 | stab, 3 loads, 40 samples a corner | extracted core |
+| core_phase_margin | the same around the core alone | at least 45 deg | 69.1 deg | 24.1 deg | fast_hot, 10 mA | stab, 3 loads, no samples | extracted core |
+| undershoot | 10 uA to 10 mA step, 100 ns edges | at most 60 mV | 40.4 mV | 19.6 mV | slow_cold | step | extracted core |
 | psrr | supply rejection at 1 kHz, 10 uA | at least 40 dB | 61.1 dB | 21.1 dB | slow_cold | psrr | extracted core |
-| startup | settling after a 100 us supply ramp | at most 1000 us | 150.1 us | 850 us | slow_cold | startup | extracted core |
-| iq | quiescent current at 10 uA load | at most 5 uA | 3.63 uA | 1.37 uA | tt | iq | extracted core |
-| model_match | model against transistors, same code, worst of 10 uA, 1 mA and 10 mA | at most 1.5 mV | 0.0031 mV | 1.497 mV | tt | model | model against extracted core |
+| startup | settling after a 100 us supply ramp | at most 1000 us | 134.8 us | 865 us | slow_cold | startup | extracted core |
+| iq | quiescent current at 10 uA load | at most 5 uA | 3.64 uA | 1.36 uA | tt | iq | extracted core |
+| model_match | model against transistors, same code, worst of 10 uA, 1 mA and 10 mA | at most 1.5 mV | 0.0027 mV | 1.497 mV | tt | model | model against extracted core |
 | noise (stretch) | output noise, 10 Hz to 100 kHz, 1 mA, from .noise | at most 60 uVrms | 36.2 uVrms | 23.8 uVrms | fast_hot | noise | extracted core |
 | trim_yield (stretch) | model dies of 1000 within 10 mV after trim | at least 99 % | 100 % | 1 % | every corner | model | model |
 
@@ -56,30 +56,37 @@ The project holds these rows of its own:
 
 | Row | Figure | Bound | Worst | Where | Run | Netlist |
 |---|---|---|---|---|---|---|
-| gain_margin | gain margin, both loops closed | at least 10 dB | 11.42 dB | fast_hot, 10 mA, sample 15 | stab, 3 loads, 40 samples a corner | extracted core |
-| startup_final | end of start-up from the regulated point | at most 10 mV | 0.00001 mV | slow_cold | startup | extracted core |
-| startup_regulated | regulated point of the start-up bench from 1.200 V | at most 36 mV | 6.32 mV | slow_cold | startup | extracted core |
-| ilim_ma | current limit, the worse of the 10 % fall and the current into VOUT at ground | 15 to 40 mA | 36.9 mA (lowest 25.0 mA) | slow_cold, sample 31 | ilim, 40 samples a corner | extracted core |
-| ilim_onset_ma | load where the output first lies 0.5 mV below its own load line through the 10 mA point | at least 15 mA | 16.1 mA | tt, sample 29 | ilim, 40 samples a corner | extracted core |
-| ilim_ripple_pct | peak to peak of the limited current over its mean, VOUT shorted through 0.1 Ohm | at most 5 % | 0.0117 % | slow_cold | short | extracted core |
-| recover_us | release of the short to within 10 mV of regulation | at most 1000 us | 56.5 us | tt | short | extracted core |
-| ilim_pm_deg | phase margin of the limit loop with VOUT shorted | at least 45 deg | 55.0 deg | fast_hot | ilim_loop | extracted core |
-| peak_iin_ma | peak input current of the start-up ramp | at most 40 mA | 36.4 mA | fast_hot | startup | extracted core |
-| iq_dropout | input current less the load at 10 uA, worst from 1.5 V down to 1.1 V | at most 25 uA | 18.4 uA | fast_hot | dropout | extracted core |
-| iq_dropout_rise | at 10 mA, the rise of input current less the load over its 1.5 V value | at most 25 uA | 1.63 uA | slow_cold | dropout | extracted core |
-| dropout (stretch) | VIN - VOUT at 10 mA where VOUT has fallen 1 % | at most 300 mV | 138.1 mV | fast_hot | dropout | extracted core |
+| gain_margin | gain margin, both loops closed | at least 10 dB | 11.64 dB | fast_hot, 10 mA, sample 35 | stab, 3 loads, 40 samples a corner | extracted core |
+| startup_final | end of start-up from the regulated point | at most 10 mV | 0.000003 mV | tt | startup | extracted core |
+| startup_regulated | regulated point of the start-up bench from 1.200 V | at most 36 mV | 5.84 mV | slow_cold | startup | extracted core |
+| op_fallbacks (not met) | fresh operating points of an integrator's plain deck, ngspice's own options, at 10 uA, 1 mA and 10 mA, that fell back to a transient or did not regulate | at most 0 | 2 | slow_cold (0 at tt and fast_hot) | op | extracted core |
+| abl_copy | XM9B's current over a thousandth of XMP's at 10 mA | at least 0.95 | 0.959 | slow_cold | copy | extracted core |
+| ilim_ma | current limit, the worse of the 10 % fall and the current into VOUT at ground | 15 to 40 mA | 35.7 mA (lowest 24.9 mA) | slow_cold, sample 14 | ilim, 40 samples a corner | extracted core |
+| ilim_onset_ma | load where the output first lies 0.5 mV below its own load line through the 10 mA point | at least 15 mA | 15.9 mA | tt, sample 7 | ilim, 40 samples a corner | extracted core |
+| ilim_ripple_pct | peak to peak of the limited current over its mean, VOUT shorted through 0.1 Ohm | at most 5 % | 0.0114 % | slow_cold | short | extracted core |
+| recover_us | release of the short to within 10 mV of regulation | at most 1000 us | 56.6 us | tt | short | extracted core |
+| ilim_pm_deg | phase margin of the limit loop with VOUT shorted | at least 45 deg | 54.5 deg | fast_hot | ilim_loop | extracted core |
+| peak_iin_ma | peak input current of the start-up ramp | at most 40 mA | 36.3 mA | fast_hot | startup | extracted core |
+| iq_dropout | input current less the load at 10 uA, worst from 1.5 V down to 1.1 V | at most 25 uA | 19.4 uA | fast_hot | dropout | extracted core |
+| iq_dropout_rise | at 10 mA, the rise of input current less the load over its 1.5 V value | at most 25 uA | 4.76 uA | slow_cold | dropout | extracted core |
+| dropout (stretch) | VIN - VOUT at 10 mA where VOUT has fallen 1 % | at most 300 mV | 118.7 mV | fast_hot | dropout | extracted core |
 | dropout_iq (stretch) | quiescent current at 1.3 V, 10 uA | at most 5 uA | 3.88 uA | fast_hot | dropout | extracted core |
 | core_latchup | N+ areas with a part beyond 20 um of a substrate tie (LU.b) | 0 | 0 | | rules | drawn core |
 | core_wide_space | spaces below the wide-metal rules | 0 | 0 | | rules | drawn core |
 | core_mirror_offset | worst distance between the finger centroids of a ratioed mirror's diode and output | at most 0.5 um | 0 um | | centroids | drawn core |
 
-The core passes the kit's DRC deck and LVS (41 devices and 10 ports match) in
-signoff/kaylo_core.toml. The start-up peak input current was 45 to 61 mA before the current limit,
-and a shorted VOUT drew 144.5 mA at tt. With the limit the short bench holds a mean of 30.2 to 30.8 mA
-(ilim_mean_ma), and the output recovers 55 to 57 us after the short is released. In the first
-microseconds of the short, before the limit takes hold, the input current peaks at 50.5 mA
-(slow_cold) to 125.1 mA (fast_hot). No row bounds that peak.
-The dropout rose from 92 mV to 123 to 138 mV with the cascode in the sense path.
+signoff/kaylo.toml ends SIGNOFF OPEN, because op_fallbacks is unmet and stands in signoff/pending;
+signoff/kaylo_core.toml ends SIGNOFF PASS. The core passes the kit's DRC deck and LVS (42 devices
+and 10 ports match) in signoff/kaylo_core.toml. The start-up peak input current was 45 to 61 mA
+before the current limit, and a shorted VOUT drew 144.5 mA at tt. With the limit the short bench
+holds a mean of 30.2 to 30.8 mA (ilim_mean_ma), and the output recovers 55 to 57 us after the
+short is released. In the first microseconds of the short, before the limit takes hold, the input
+current peaks at 50.2 mA (slow_cold) to 124.6 mA (fast_hot) and stays above 40 mA for 3.6 to
+6.7 us (iin_over_40ma_us, plot in the datasheet). No row bounds that peak. The plain 0.5 mV drop
+below the 10 mA value (ilim_drop_ma) comes at 12.5 to 16.7 mA, set by the regulator's own load
+regulation, lowest at slow_cold; it is printed and judged by no row. The dropout rose from 92 mV
+to 111 to 119 mV with the cascode in the sense path. The dropout bench with 40 seeds a corner
+(doc/records.rst) gives at most 21.7 uA at 10 uA load and a rise of 15.1 uA at 10 mA.
 
 Four planted faults are judged by the sign-off runs: tests/faults/ota_output_mirror.patch (an
 OTA output mirror on the wrong diode, in the schematic and the layout alike) by function_tt
@@ -193,7 +200,7 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | Command | What it does |
 |---|---|
 | `make sim` | draws and extracts the core if needed, then every bench of the regulator at the typical corner, printing its figures |
-| `make test` | what CI runs: the divider netlist against its generator, the core drawn and extracted, pytest, then `signoff run` on every configuration in signoff/ |
+| `make test` | what CI runs: the divider netlist against its generator, the core drawn and extracted, pytest, then `signoff run` on every configuration in signoff/; the last .ci/run took 886 s of wall time on 8 cores (about 6,200 CPU seconds) |
 
 The model bench runs on its own with `signoff sim signoff/kaylo.toml model --corner tt`, and
 `make model-grid`, `make model-yield` and
@@ -230,6 +237,8 @@ The seconds of each bench in the last CI run are in doc/records.rst.
 | Bench | What it runs | Prints |
 |---|---|---|
 | reg | dc sweep of the load from 10 uA to 10 mA at code 16 | vout_err_mv, the three outputs, load regulation |
+| op | an integrator's plain deck: three fresh operating points into 120 kOhm, 1.2 kOhm and 120 Ohm, run by benches/op_bench.py with the configuration's simulator options taken out | op_fallbacks, the output and the output capacitor's current at each load |
+| copy | the regulator at 10 mA, XM9B and XMP found in the netlist by their nets | abl_copy (XM9B's current over a thousandth of XMP's), abl_drain_mv |
 | trim | trim point at 1 mA, 27 C, 1.8 V; the production trim; the chosen code over 1.5 and 2.0 V, -20, 27 and 85 C and the three loads, along one path a temperature | vout_err_mv, trim_code |
 | offset | operating point at 1 mA | vos_mv, V(FB) - V(VREF) |
 | stab | kaylo_core opened between OUT and VG (double injection) and between ADAPT and TAIL (current injection), at the load of `--at iload` | pm_deg, gm_db, t_abl, fc_khz |
@@ -240,7 +249,7 @@ The seconds of each bench in the last CI run are in doc/records.rst.
 | noise | .noise at 1 mA, 10 Hz to 100 kHz | vn_uvrms |
 | dropout | VIN from 1.5 V down to 1.1 V at 10 uA and 10 mA | dropout_mv, iq_1v3_ua, iq_dropout_ua, iq_dropout_rise_ua |
 | ilim | one dc sweep of the load from 10 mA to 50 mA (a current sink above 1.1 V, a conductance below), then a conductance on VOUT closed to 1 mOhm | ilim_onset_ma (0.5 mV below the output's own load line), ilim_drop_ma, and ilim_ma, the worse of ilim_fall_ma (output 10 % below its 10 mA value) and ilim_short_ma |
-| short | 0.1 Ohm bench switch on VOUT at 10 mA for 200 us, then released, 1.05 ms after | ilim_ripple_pct, recover_us, ilim_mean_ma, peak_iin_ma |
+| short | 0.1 Ohm bench switch on VOUT at 10 mA for 200 us, then released, 1.05 ms after | ilim_ripple_pct, recover_us, ilim_mean_ma, peak_iin_ma, iin_over_40ma_us |
 | ilim_loop | kaylo_core with VOUT shorted through 0.1 Ohm, opened between ADAPT and TAIL (double injection) | ilim_pm_deg, ilim_fc_khz, ilim_dc_gain_db |
 | model | block runs at three temperatures, 30 mismatch runs, the regulator at three loads and its .noise, 1000 model dies through the trim | match_mv, yield_pct, noise_model_uvrms, noise_tran_uvrms |
 | rules (core) | LU.b and wide-metal spacing on the GDS | lub_violations, wide_space_violations |
@@ -251,9 +260,10 @@ The benches share fixture.inc (reference through 10 kOhm, 100 nA bias referred t
 decades above 10 uA that gives way below 0.4 V) and ramp.inc (a supply ramp with a corner every
 1 us, which bounds the time step). Each operating point that fails Newton iteration, gmin and
 source stepping falls back to a 2 ms transient, and a post script refuses any run whose operating
-point came from a shorter transient or does not regulate. Every run puts 1e15 Ohm from each node
-to ground (ngspice's rshunt, 2 fA at 2 V), without which that fallback stalled at -20 C and at
-10 mA for some draws. The trim bench solves its trim point a second time from the node voltages
+point came from a shorter transient or does not regulate. Every run but the op bench puts
+1e15 Ohm from each node to ground (ngspice's rshunt, 2 fA at 2 V), without which that fallback
+stalled at -20 C and at 10 mA for some draws, and without which a fresh operating point at
+slow_cold and 10 mA is not found (doc/records.rst). The trim bench solves its trim point a second time from the node voltages
 of the first and starts every sweep from the same hints.
 
 ## Production trim
@@ -275,4 +285,6 @@ signoff/pending lists what is not built or not met, and .ci/run prints it. The m
 answers only on its sampled grid, and the benches still need the repairs of the design review
 (D9 to D14 of doc/design_review.rst). Only the core is drawn. The divider, the trim tree, CFF,
 the straps and the macro's pins are not, and the quiescent current is above the product's
-3.0 uA target. The specification's later capless variant is not started.
+3.0 uA target. The specification's later capless variant is not started. An integrator's plain
+deck with ngspice's own options finds no operating point at 1 mA and 10 mA at slow_cold (row
+op_fallbacks, design review E4), after two recorded attempts.
