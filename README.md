@@ -73,7 +73,7 @@ The project holds these rows of its own:
 | dropout_iq (stretch) | quiescent current at 1.3 V, 10 uA | at most 5 uA | 3.88 uA | fast_hot | dropout | extracted core |
 | core_latchup | N+ areas with a part beyond 20 um of a substrate tie (LU.b) | 0 | 0 | | rules | drawn core |
 | core_wide_space | spaces below the wide-metal rules | 0 | 0 | | rules | drawn core |
-| core_mirror_offset | worst distance between the finger centroids of a ratioed mirror's diode and output | at most 0.5 um | 0 um | | centroids | drawn core |
+| core_mirror_offset | worst distance between the finger centroids of a ratioed mirror's diode and output (the OTA's four and the limit's XMD:XMK) | at most 0.5 um | 0 um | | centroids | drawn core |
 
 signoff/kaylo.toml ends SIGNOFF OPEN, because op_fallbacks is unmet and stands in signoff/pending;
 signoff/kaylo_core.toml ends SIGNOFF PASS. The core passes the kit's DRC deck and LVS (42 devices
@@ -167,8 +167,9 @@ kaylo_ilim and kaylo_buffer:
 - XMR of the limit is 155 units of the OTA's XMB (310 fingers of 4u/4u) in one block with the
   bias rows, across the core above the pass array and the resistors: XMT, XMB and XMN in the
   middle two rows among 32 XMR fingers, and 28 XMR fingers in each other row, with substrate
-  taps every six fingers. XMK's nine fingers and XMD's four are mirrored about one centroid
-  beside XNB, and XPB sits between the two XPA in a PMOS row.
+  taps every six fingers. The centroids bench puts XMR's centroid 2.7 um from XMB's. XMK's nine
+  fingers and XMD's four share one centroid (0.000 um, held by core_mirror_offset) beside XNB,
+  and XPB sits between the two XPA in a PMOS row.
 - RF and RG are rhigh serpentines with dummy strips above the rows, and CF lies over the OTA.
 - VIN and VOUT run on TopMetal2 bars over the array, and a substrate tie ring closes the core.
 
