@@ -566,3 +566,19 @@ all, and a conductance on VOUT closes the short at the end of the same sweep; th
 goes to source stepping at once. On the same netlists a run took 1.6 to 3.0 s against 11.7 to
 13.4 s at tt and 7.4 to 7.5 s against 30 to 35 s at slow_cold, where the first point still needs
 the transient fallback, with the same fall and short currents to within the sweep's interpolation.
+
+The limit's threshold at XMB's length
+-------------------------------------
+
+XMR drawn as 155 units of XMB (4u/4u fingers, 15.5 uA) needed a new K as well, because the short
+draws about I_R K / (K - 1). With K = 2 the short came near 37 mA and the start-up peak at
+fast_hot reached 44.7 mA, over peak_iin_ma's 40 mA. With K = 2.5 the limit loop kept only
+45.6 deg at tt and 35.6 deg at fast_hot on the drawn core (ilim_loop bench), because its gain
+rises with K and LIM now carries XMR's drains across the whole block. K = 2.25 (nine XMK fingers
+against four of XMD) gives 54.5 deg at fast_hot, a short of 30.2 to 30.8 mA and a start-up peak
+of 36.3 mA (CI run, extracted core).
+
+The 310 fingers at L = 4 um hold about 5,000 um2 of gate, and the core grew from 177 x 183 um
+to 177 x 280 um, past the 200 x 200 um that the plan expected. No arrangement of this device
+count fits that area, so the area stays over the plan and the macro step must place the larger
+core.
