@@ -579,6 +579,6 @@ against four of XMD) gives 54.5 deg at fast_hot, a short of 30.2 to 30.8 mA and 
 of 36.3 mA (CI run, extracted core).
 
 The 310 fingers at L = 4 um hold about 5,000 um2 of gate, and the core grew from 177 x 183 um
-to 177 x 280 um, past the 200 x 200 um that the plan expected. No arrangement of this device
-count fits that area, so the area stays over the plan and the macro step must place the larger
-core.
+to 177 x 280 um (50,050 um2), past the 200 x 200 um that the plan expected. The old core and
+the new block together need more than 40,000 um2 as drawn, and no tighter floorplan was tried,
+so the area stays over the plan and the macro step must place the larger core.
