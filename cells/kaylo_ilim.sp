@@ -11,10 +11,9 @@ XPA DRAIN BIASP VIN VIN sg13_hv_pmos w=1u l=8u ng=1       ; 10 nA
 * excess flows in XMD and XMK takes K times that from the sense node. The limit holds where
 * K (I_S - I_R) meets the sense current, so a short draws about I_R K / (K - 1).
 * XMR is 155 units of XMB in kaylo_ota (8u/4u, 100 nA) at its length and finger, so the ratio
-* holds at every corner and follows IBIAS: 15.5 uA puts the onset at 16.1 mA or more and the
-* worst short at 36.9 mA over 40 draws at each corner (XMS and XMB's one unit set the spread,
-* sigma near 5 %), a like margin to 15 and to 40 mA. It is drawn with XMB in one block of 4u/4u
-* fingers.
+* holds at every corner and follows IBIAS: 15.5 uA puts the onset at 15.9 mA or more and the
+* limit at 35.7 mA or less over 40 draws at each corner (XMS and XMB's one unit set the spread,
+* sigma near 5 %). It is drawn with XMB in one block of 4u/4u fingers.
 XMR LIM IBIAS GND GND sg13_hv_nmos w=1240u l=4u ng=310    ; 155 units of XMB, 15.5 uA
 * K = 2.25. On the drawn core the limit loop kept 55 deg at fast_hot with it, 35 deg with K = 2.5
 * (its gain rises with K, and LIM carries XMR's drains across the block), while K = 2 would give
