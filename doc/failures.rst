@@ -582,3 +582,110 @@ The 310 fingers at L = 4 um hold about 5,000 um2 of gate, and the core grew from
 to 177 x 280 um (50,050 um2), past the 200 x 200 um that the plan expected. The old core and
 the new block together need more than 40,000 um2 as drawn, and no tighter floorplan was tried,
 so the area stays over the plan and the macro step must place the larger core.
+
+Fresh operating point, third attempt
+------------------------------------
+
+We looked for the devices that make source stepping fail near zero supply. The cause is the trim
+decoder's ten inverters in kaylo_divider, not the kit's resistors or capacitors and not the drawn
+core. No change of the cells that keeps the design removes it, so the cells are unchanged and the
+row op_fallbacks is still not met.
+
+The diagnostic decks were built by hand from the op bench's run folders (plain header, no rshunt)
+and are not part of the project. Each deck ran twice: once as the op bench runs it, and once with
+gmin stepping turned off (``gminsteps=0``), so that source stepping alone had to find each point.
+The runs behind them were, after ``make extract``::
+
+    signoff sim signoff/kaylo.toml op --corner tt,slow_cold,fast_hot --samples 0 -j 2
+    signoff sim benches/crossings.toml op --corner ss_cold_1v5,ss_cold_1v5_bcs,ss_cold_2v0,ff_cold_2v0 --samples 0 -j 2
+
+They gave 0, 2 and 0 fallbacks at tt, slow_cold and fast_hot on the extracted core, and 1 at
+each of the four crossings on the schematic cells.
+
+Passives ruled out
+~~~~~~~~~~~~~~~~~~
+
+At slow_cold on the extracted core, each group of kit passives was replaced by plain resistors or
+capacitors of the same value. The rhigh values were measured at slow_cold with 0.1 V across.
+
+==============================================================  ===============  ==========
+Deck at slow_cold                                               Source stepping  Op bench
+                                                                alone, failed    fallbacks
+==============================================================  ===============  ==========
+Today's cells                                                   3 of 3           2 of 3
+The divider's 63 rhigh as plain resistors                       3                1
+RF and RG as plain resistors, the four dummy rhigh taken out    3                1
+RF alone as a plain resistor                                    3                1
+RG alone as a plain resistor                                    3                2
+Both MIM capacitors as plain capacitors                         3                2
+Every rhigh and MIM as a plain device                           3                0
+The same, with 1e15 Ohm to ground on every net of every cell    3                not run
+Today's cells without their hints                               3                1
+Today's cells with rshunt=1e15                                  0                not run
+==============================================================  ===============  ==========
+
+The deck with every passive plain found its points by dynamic gmin stepping, while source
+stepping still failed, so it does not show a cure.
+
+The trim decoder
+~~~~~~~~~~~~~~~~
+
+With the kit's passives kept and the decoder replaced for code 16 (each conducting transmission
+gate by 50 kOhm, the others left out, each inverter by a resistor to the rail that it drives),
+source stepping found all three loads. Taking the decoder apart at slow_cold, with source
+stepping alone:
+
+- Transmission gates replaced, inverters kept: 3 of 3 failed.
+- Inverters replaced by a resistor from the output to its rail, gates kept: none failed, with
+  100 kOhm, 1 GOhm, 1 TOhm or 100 TOhm alike.
+- One inverter kept, the others replaced: XIB0 (output high, 32 gates) or XIB1 (16 gates) alone
+  failed. XIB3, XIB4, XIT0 or XIT4 alone passed.
+- Inverters kept, with a resistor from each of the ten outputs to GND: none failed with 1e12,
+  1e13 or 1e14 Ohm, and 3 of 3 failed with 1e15 Ohm.
+- Inverters resized (PMOS 2/0.45 um, both 0.5/0.45 um, or NMOS 2/0.45 um): 3 of 3 failed each.
+- PSP's gate current (``swigate=0``) or its noise node (``swign=0``) turned off in a copy of the
+  kit's model cards: no change. Note that the copy is only read with the kit's model folder out
+  of ngspice's sourcepath, which the kit's .spiceinit puts first.
+
+So it is the conductance of TRIMB0 to TRIMB4 and TRIMT0 to TRIMT4 that matters, not the
+inverters' strength. Near zero supply these nets reach their rails only through PSP devices in
+subthreshold, and PSP 103 holds no fixed conductance there beyond its GMIN of 1e-15 S between the
+internal drain and source. ngspice's own MOS models put gmin (1e-12 S) across their junctions
+instead. These nets drive the gates that select FB's tap, so we read the failure as Newton steps
+on them that move the loop's input. The iterations were not traced. The second attempt's 1e15 Ohm
+resistor on every circuit node was too weak on these ten nets.
+
+The same resistors on the ten outputs were then run as the op bench runs, at the three corners
+and the four crossings. The figures are fallbacks of the three loads.
+
+===============  =====  ========  ========  ========  ================
+Corner           Today  1e14 Ohm  1e13 Ohm  1e12 Ohm  rhigh, 30 strips
+===============  =====  ========  ========  ========  ================
+tt               0      0         0         0         0
+slow_cold        2      0         0         0         0
+fast_hot         0      0         0         0         0
+ss_cold_1v5      1      1         0         0         0
+ss_cold_1v5_bcs  1      1         0         0         0
+ss_cold_2v0      1      0         0         0         0
+ff_cold_2v0      1      2         0         0         0
+===============  =====  ========  ========  ========  ================
+
+Why no product change
+~~~~~~~~~~~~~~~~~~~~~
+
+Near zero supply only a resistor conducts, so no MOS keeper or resizing can give these nets the
+path that they need. A kit rhigh of RF's strips (0.5 x 102.15 um, 30 strips, 10.0 MOhm at tt,
+13.9 MOhm at slow_cold and 6.5 MOhm at fast_hot) from each inverter output to GND gave no
+fallback at the seven corners, as the last column shows. Five of the ten outputs are high at
+every code, however, so the resistors draw 5 VIN / R. In the DC operating point at tt (1.8 V,
+10 uA load) the input current less the load rose from 3.47 to 4.37 uA, against the iq row's
+5 uA and a product target of 3.0 uA that the design already misses (signoff/pending, iq_target).
+The ten resistors would also hold 300 strips, fifteen times RF. A larger resistor costs less
+current and more area in proportion, and 1e12 Ohm cannot be drawn. Such a change weakens the
+design, so it was not made.
+
+The fault lies in the schematic divider, so the drawn core is not concerned. What converges at
+every corner here is a conductance of about 1e-13 S or more from each decoder net to a defined
+node at low supply. rshunt=1e15, which reaches the devices' internal nodes too, let source
+stepping through at slow_cold, but the design review (E4) met a fallback with it at ff, 2.0 V,
+-20 C. Either way the remedy belongs to the simulator setup and not to the cells.
