@@ -451,9 +451,11 @@ findings and what this project did with each.
    * - E4
      - An integrator's deck with the simulator's own options finds no operating point at ss,
        1.5 V, -20 C and falls back to a transient that leaves VOUT near 0.14 V.
-     - Not fixed. Two recorded attempts found no fold or second state and no cell hint that
-       holds at every corner (doc/failures.rst). rshunt stays in both configurations, with the
-       runs that show why in doc/records.rst.
+     - Not fixed. Three recorded attempts found no fold or second state and no cell hint that
+       holds at every corner, and traced source stepping's failure to the trim inverters'
+       outputs, which only a resistor to GND steadies near zero supply, at 0.9 uA more Iq
+       (doc/failures.rst). rshunt stays in both configurations, with the runs that show why in
+       doc/records.rst.
      - row op_fallbacks (op bench, the plain deck with the configuration's options taken out),
        unmet at slow_cold and listed in signoff/pending; crossing_op_fallbacks in
        benches/crossings.toml

@@ -689,3 +689,9 @@ every corner here is a conductance of about 1e-13 S or more from each decoder ne
 node at low supply. rshunt=1e15, which reaches the devices' internal nodes too, let source
 stepping through at slow_cold, but the design review (E4) met a fallback with it at ff, 2.0 V,
 -20 C. Either way the remedy belongs to the simulator setup and not to the cells.
+
+A path that draws no current was tried as well: a kit rhigh of RF's size from each TRIMT net to
+its own TRIM pin, which sits at the same level at every code. With it the op bench gave 0, 1 and
+0 fallbacks at tt, slow_cold and fast_hot, and 0, 1, 2 and 1 at ss_cold_1v5, ss_cold_1v5_bcs,
+ss_cold_2v0 and ff_cold_2v0 (0 at the other three crossings). The five TRIMB nets have no net at
+their own level to lean on, so they still float near zero supply, and the change was not made.

@@ -288,4 +288,5 @@ answers only on its sampled grid, and the benches still need the repairs of the 
 the straps and the macro's pins are not, and the quiescent current is above the product's
 3.0 uA target. The specification's later capless variant is not started. An integrator's plain
 deck with ngspice's own options finds no operating point at 1 mA and 10 mA at slow_cold (row
-op_fallbacks, design review E4), after two recorded attempts.
+op_fallbacks, design review E4), after three recorded attempts that traced it to the trim
+inverters' outputs near zero supply.
