@@ -136,18 +136,20 @@ onset stays above the 10 mA full load for IBIAS of 70 nA and more at tt.
 CPU time of the CI run
 ----------------------
 
-The last .ci/run on a clean clone with an empty HOME took 886 s on 8 cores, with 6,207 CPU
-seconds of user time and 120 of system time for all that it ran (pytest, the core drawn and
-extracted, and both sign-off runs with their planted faults). signoff/kaylo.toml ended SIGNOFF
-OPEN (op_fallbacks, pending) and signoff/kaylo_core.toml SIGNOFF PASS. .ci/run prints the tables
-below with kaylo/cpu_table.py, which takes each run's time from the first to the last file it
-wrote. Each run is one single-threaded ngspice process or a script around one, but eight ran at
-once, so the seconds are wall time under load rather than CPU time. They compare benches within
-the run. The planted faults (44 s in kaylo, 7 s in kaylo_core) run outside these tables.
+.ci/run ran on two clean clones of this change with an empty HOME, one after the other on
+8 cores: 886 s (6,207 CPU seconds of user time, 120 of system time) and then 955 s (6,690 and
+127) for all that it ran (pytest, the core drawn and extracted, and both sign-off runs with
+their planted faults). Both gave the same figures in spec/values.csv, signoff/kaylo.toml ended
+SIGNOFF OPEN (op_fallbacks, pending) and signoff/kaylo_core.toml SIGNOFF PASS. The tables below
+are from the second run. .ci/run prints them with kaylo/cpu_table.py, which takes each run's time
+from the first to the last file it wrote. Each run is one single-threaded ngspice process or a
+script around one, but eight ran at once, so the seconds are wall time under load rather than
+CPU time. They compare benches within the run. The planted faults (43 s in kaylo, 6 s in
+kaylo_core) run outside these tables.
 
 Against the run before this change (1,191 s, 6,512 CPU s user), the ilim bench fell from 1,684 to
-510 s (14.0 to 4.2 s a run) and the faults from 420 to 44 s, because the limit's planted fault is
-now caught by one reg run at tt. The stab bench took 4,083 s against 2,854 s (11.3 against 7.9 s
+483 s (14.0 to 4.0 s a run) and the faults from 420 to 43 s, because the limit's planted fault is
+now caught by one reg run at tt. The stab bench took 4,459 s against 2,854 s (12.4 against 7.9 s
 a run) with no change to its deck. We did not trace that rise; each of its three operating points
 a run needs gmin or source stepping (doc/failures.rst, "Fresh operating point, second attempt"),
 and the circuit changed around them.
@@ -163,71 +165,71 @@ signoff/kaylo.toml:
      - Seconds a run
    * - stab
      - 360
-     - 4083
-     - 11.3
+     - 4459
+     - 12.4
    * - trim
      - 120
-     - 884
-     - 7.4
+     - 1031
+     - 8.6
    * - ilim
      - 120
-     - 510
-     - 4.2
+     - 483
+     - 4.0
    * - offset
      - 40
-     - 140
-     - 3.5
+     - 163
+     - 4.1
    * - model
      - 3
-     - 106
-     - 35.4
+     - 118
+     - 39.2
    * - short
      - 3
-     - 72
-     - 24.0
+     - 57
+     - 19.2
    * - startup
      - 3
-     - 51
-     - 16.9
+     - 55
+     - 18.4
    * - ilim_loop
      - 3
-     - 49
-     - 16.5
-   * - dropout
-     - 3
-     - 32
-     - 10.8
+     - 35
+     - 11.7
    * - op
      - 3
-     - 26
-     - 8.7
+     - 32
+     - 10.7
+   * - dropout
+     - 3
+     - 24
+     - 7.9
    * - noise
      - 3
      - 16
-     - 5.4
+     - 5.3
    * - step
      - 3
-     - 14
-     - 4.6
-   * - copy
-     - 3
-     - 6
-     - 2.1
+     - 13
+     - 4.5
    * - reg
      - 3
-     - 6
-     - 2.1
+     - 7
+     - 2.4
+   * - copy
+     - 3
+     - 7
+     - 2.3
+   * - psrr
+     - 3
+     - 7
+     - 2.3
    * - iq
      - 1
      - 6
      - 5.7
-   * - psrr
-     - 3
-     - 6
-     - 1.9
    * - all
      - 674
-     - 6007
+     - 6513
      - 
 
 signoff/kaylo_core.toml:
@@ -241,17 +243,17 @@ signoff/kaylo_core.toml:
      - Seconds a run
    * - stab
      - 9
-     - 117
-     - 13.0
+     - 105
+     - 11.7
    * - rules
      - 3
-     - 52
-     - 17.2
+     - 40
+     - 13.3
    * - centroids
      - 3
-     - 6
-     - 2.0
+     - 4
+     - 1.3
    * - all
      - 15
-     - 175
+     - 149
      - 
