@@ -115,9 +115,8 @@ def find_devices(devices, drain_net):
     return found
 
 
-def sense_devices(text):
-    """The copy (XM9B) and the pass device (XMP) of the core in a netlist, and the copy's drain net."""
-    cells = subcircuits(text)
+def sense_devices(cells):
+    """The copy (XM9B) and the pass device (XMP) of the core, from a netlist's subcircuits."""
     if CORE not in cells:
         raise BenchError(f"the netlist holds no {CORE}")
     devices = flat_devices(cells, CORE)
@@ -133,9 +132,8 @@ def vector(path):
     return "@n.xdut.xcore." + ".".join(path) + f".n{PMOS}[ids]"
 
 
-def drain_probe(text):
+def drain_probe(cells):
     """The copy's drain as the netlist names it: xabl_drain when extracted, xabl.drain in the schematic."""
-    cells = subcircuits(text)
     ports, instances = cells[CORE]
     if COPY_DRAIN in {word.lower() for words in instances for word in words}:
         return "xdut.xcore." + COPY_DRAIN
@@ -224,9 +222,9 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     try:
-        text = pathlib.Path(netlist).read_text()
-        copies, passes = sense_devices(text)
-        deck = write_deck(folder, header, netlist, copies, passes, drain_probe(text))
+        cells = subcircuits(pathlib.Path(netlist).read_text())
+        copies, passes = sense_devices(cells)
+        deck = write_deck(folder, header, netlist, copies, passes, drain_probe(cells))
         log = folder / "copy.log"
         with open(log, "w") as handle:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)

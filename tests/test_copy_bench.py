@@ -22,42 +22,42 @@ def extracted():
 
 # FINDING XM9B AND XMP
 def test_schematic_devices_are_found_through_the_hierarchy():
-    copies, passes = copy_bench.sense_devices(schematic())
+    copies, passes = copy_bench.sense_devices(copy_bench.subcircuits(schematic()))
     assert [(path, sign) for path, sign, _ in copies] == [(("xabl", "xm9b"), 1)]
     assert [(path, sign) for path, sign, _ in passes] == [(("xbuf", "xmp"), 1)]
     assert copy_bench.vector(copies[0][0]) == "@n.xdut.xcore.xabl.xm9b.nsg13_hv_pmos[ids]"
-    assert copy_bench.drain_probe(schematic()) == "xdut.xcore.xabl.drain"
+    assert copy_bench.drain_probe(copy_bench.subcircuits(schematic())) == "xdut.xcore.xabl.drain"
 
 
 def test_extracted_devices_keep_their_turned_round_terminals():
-    copies, passes = copy_bench.sense_devices(extracted())
+    copies, passes = copy_bench.sense_devices(copy_bench.subcircuits(extracted()))
     assert [(path, sign) for path, sign, _ in copies] == [(("xr35",), 1)]
     assert [(path, sign) for path, sign, _ in passes] == [(("xr2",), -1)]
-    assert copy_bench.drain_probe(extracted()) == "xdut.xcore.xabl_drain"
+    assert copy_bench.drain_probe(copy_bench.subcircuits(extracted())) == "xdut.xcore.xabl_drain"
 
 
 def test_missing_copy_fails():
     text = "\n".join(line for line in extracted().splitlines() if not line.startswith("XR35"))
     with pytest.raises(copy_bench.BenchError, match="xabl_drain"):
-        copy_bench.sense_devices(text)
+        copy_bench.sense_devices(copy_bench.subcircuits(text))
 
 
 def test_pass_device_of_another_size_fails():
     text = extracted().replace("w=2100u", "w=2097.9u")
     with pytest.raises(copy_bench.BenchError, match="not 1000"):
-        copy_bench.sense_devices(text)
+        copy_bench.sense_devices(copy_bench.subcircuits(text))
 
 
 @pytest.mark.parametrize("cut", [".ends kaylo_core", ".subckt kaylo_core"])
 def test_garbled_netlist_fails(cut):
     text = extracted().replace(cut, "")
     with pytest.raises(copy_bench.BenchError):
-        copy_bench.sense_devices(text)
+        copy_bench.sense_devices(copy_bench.subcircuits(text))
 
 
 def test_netlist_without_the_core_fails():
     with pytest.raises(copy_bench.BenchError, match="kaylo_core"):
-        copy_bench.sense_devices(extracted().replace("kaylo_core", "kaylo_other"))
+        copy_bench.sense_devices(copy_bench.subcircuits(extracted().replace("kaylo_core", "kaylo_other")))
 
 
 # RATIO
@@ -79,7 +79,7 @@ def test_ratio_of_opposite_currents_fails():
 
 
 def test_figures_from_readings():
-    copies, passes = copy_bench.sense_devices(extracted())
+    copies, passes = copy_bench.sense_devices(copy_bench.subcircuits(extracted()))
     readings = {"vout_full": 1.194, "vout_core": 1.196, "vdrain": 1.31, "i_copy0": -8e-6, "i_pass0": 10.002e-3}
     results = copy_bench.figures(readings, copies, passes)
     assert results["abl_copy"] == pytest.approx(0.7998, abs=1e-4)
@@ -87,7 +87,7 @@ def test_figures_from_readings():
 
 
 def test_output_that_does_not_regulate_fails():
-    copies, passes = copy_bench.sense_devices(extracted())
+    copies, passes = copy_bench.sense_devices(copy_bench.subcircuits(extracted()))
     readings = {"vout_full": 0.9, "vout_core": 0.9, "vdrain": 0.9, "i_copy0": -8e-6, "i_pass0": 10e-3}
     with pytest.raises(copy_bench.measure.MeasureError):
         copy_bench.figures(readings, copies, passes)
