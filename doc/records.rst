@@ -136,20 +136,20 @@ onset stays above the 10 mA full load for IBIAS of 70 nA and more at tt.
 CPU time of the CI run
 ----------------------
 
-.ci/run ran on two clean clones of this change with an empty HOME, one after the other on
-8 cores: 886 s (6,207 CPU seconds of user time, 120 of system time) and then 955 s (6,690 and
-127) for all that it ran (pytest, the core drawn and extracted, and both sign-off runs with
-their planted faults). Both gave the same figures in spec/values.csv, signoff/kaylo.toml ended
-SIGNOFF OPEN (op_fallbacks, pending) and signoff/kaylo_core.toml SIGNOFF PASS. The tables below
-are from the second run. .ci/run prints them with kaylo/cpu_table.py, which takes each run's time
-from the first to the last file it wrote. Each run is one single-threaded ngspice process or a
-script around one, but eight ran at once, so the seconds are wall time under load rather than
-CPU time. They compare benches within the run. The planted faults (43 s in kaylo, 6 s in
-kaylo_core) run outside these tables.
+.ci/run ran on three clean clones of this change with an empty HOME, one after the other on
+8 cores: 886 s (6,207 CPU seconds of user time, 120 of system time), 955 s (6,690 and 127) and,
+on the final commit, 935 s (6,496 and 123), for all that it ran (pytest, the core drawn and
+extracted, and both sign-off runs with their planted faults). All three gave the same figures in
+spec/values.csv, signoff/kaylo.toml ended SIGNOFF OPEN (op_fallbacks, pending) and
+signoff/kaylo_core.toml SIGNOFF PASS. The tables below are from the last run. .ci/run prints
+them with kaylo/cpu_table.py, which takes each run's time from the first to the last file it
+wrote. Each run is one single-threaded ngspice process or a script around one, but eight ran at
+once, so the seconds are wall time under load rather than CPU time. They compare benches within
+the run. The planted faults (50 s in kaylo, 7 s in kaylo_core) run outside these tables.
 
 Against the run before this change (1,191 s, 6,512 CPU s user), the ilim bench fell from 1,684 to
-483 s (14.0 to 4.0 s a run) and the faults from 420 to 43 s, because the limit's planted fault is
-now caught by one reg run at tt. The stab bench took 4,459 s against 2,854 s (12.4 against 7.9 s
+586 s (14.0 to 4.9 s a run) and the faults from 420 to 50 s, because the limit's planted fault is
+now caught by one reg run at tt. The stab bench took 4,330 s against 2,854 s (12.0 against 7.9 s
 a run) with no change to its deck. We did not trace that rise; each of its three operating points
 a run needs gmin or source stepping (doc/failures.rst, "Fresh operating point, second attempt"),
 and the circuit changed around them.
@@ -165,71 +165,71 @@ signoff/kaylo.toml:
      - Seconds a run
    * - stab
      - 360
-     - 4459
-     - 12.4
+     - 4330
+     - 12.0
    * - trim
      - 120
-     - 1031
-     - 8.6
+     - 786
+     - 6.6
    * - ilim
      - 120
-     - 483
-     - 4.0
-   * - offset
-     - 40
-     - 163
-     - 4.1
+     - 586
+     - 4.9
    * - model
      - 3
-     - 118
-     - 39.2
+     - 133
+     - 44.3
+   * - offset
+     - 40
+     - 130
+     - 3.3
    * - short
      - 3
-     - 57
-     - 19.2
+     - 66
+     - 22.1
    * - startup
      - 3
-     - 55
-     - 18.4
+     - 63
+     - 20.9
    * - ilim_loop
      - 3
-     - 35
-     - 11.7
+     - 43
+     - 14.2
    * - op
      - 3
-     - 32
-     - 10.7
+     - 31
+     - 10.5
    * - dropout
      - 3
-     - 24
-     - 7.9
+     - 27
+     - 9.0
    * - noise
      - 3
-     - 16
-     - 5.3
+     - 25
+     - 8.2
    * - step
      - 3
-     - 13
-     - 4.5
-   * - reg
+     - 17
+     - 5.8
+   * - iq
+     - 1
+     - 10
+     - 10.2
+   * - psrr
      - 3
-     - 7
-     - 2.4
+     - 8
+     - 2.5
    * - copy
      - 3
      - 7
-     - 2.3
-   * - psrr
+     - 2.5
+   * - reg
      - 3
-     - 7
-     - 2.3
-   * - iq
-     - 1
      - 6
-     - 5.7
+     - 1.9
    * - all
      - 674
-     - 6513
+     - 6269
      - 
 
 signoff/kaylo_core.toml:
@@ -243,17 +243,17 @@ signoff/kaylo_core.toml:
      - Seconds a run
    * - stab
      - 9
-     - 105
-     - 11.7
+     - 133
+     - 14.8
    * - rules
      - 3
-     - 40
-     - 13.3
+     - 50
+     - 16.5
    * - centroids
      - 3
-     - 4
-     - 1.3
+     - 5
+     - 1.6
    * - all
      - 15
-     - 149
+     - 187
      - 
