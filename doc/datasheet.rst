@@ -73,8 +73,10 @@ Pins
 Operating conditions
 --------------------
 
-The characteristics below hold under these conditions. The benches drive the inputs through the
-source impedances given here, and nothing else was simulated.
+The characteristics below were simulated at the corners in the last column, which pair a low
+supply with cold and a high supply with heat. Other pairings within these ranges can be worse.
+The load-step undershoot, for example, is larger hot at 1.5 V than at slow_cold. The benches
+drive the inputs through the source impedances given here, and nothing else was simulated.
 
 .. list-table::
    :header-rows: 1
@@ -337,9 +339,11 @@ Known limits
   lowest onset is 11.34 mA at 70 nA, while at 65 nA one draw already limits at 10 mA. At
   120 nA the worst short current is 41.0 mA, above the 40 mA of the limit's row, and Iq is
   4.16 uA.
-- **Inrush.** During the supply ramp the limit holds the input current to at most 36.3 mA
-  (startup bench, extracted core) while the output capacitor charges. The battery and its wiring
-  must supply this for tens of microseconds.
+- **Inrush.** During a 100 us supply ramp (startup bench, extracted core) the limit holds the
+  input current to at most 36.3 mA while the output capacitor charges. The battery and its wiring
+  must supply this for tens of microseconds. A faster ramp, or VIN returning within microseconds
+  from a sag, draws a higher peak in the first microseconds, before the limit takes hold, as a
+  short does.
 - **Noise.** The noise figures and the noise plot are small-signal estimates from .noise,
   because ngspice devices are silent in a transient.
 - **Output capacitor.** Only 1 uF with 10 mOhm ESR was simulated. Other values or ESRs move the

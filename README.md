@@ -44,7 +44,7 @@ top-level wires as schematic.
 | offset_sigma | OTA input offset sigma in the closed loop at 1 mA | at most 4 mV | 1.67 mV | 2.33 mV | tt | offset, 40 samples | extracted core |
 | phase_margin | phase margin, both loops closed | at least 45 deg | 67.5 deg | 22.5 deg | fast_hot, 1 mA, sample 17 | stab, 3 loads, 40 samples a corner | extracted core |
 | core_phase_margin | the same around the core alone | at least 45 deg | 69.1 deg | 24.1 deg | fast_hot, 10 mA | stab, 3 loads, no samples | extracted core |
-| undershoot | 10 uA to 10 mA step, 100 ns edges | at most 60 mV | 40.4 mV | 19.6 mV | slow_cold | step | extracted core |
+| undershoot | 10 uA to 10 mA step, 100 ns edges | at most 60 mV | 40.4 mV | 19.6 mV | slow_cold, worst of the three corners (hot at 1.5 V is worse) | step | extracted core |
 | psrr | supply rejection at 1 kHz, 10 uA | at least 40 dB | 61.1 dB | 21.1 dB | slow_cold | psrr | extracted core |
 | startup | settling after a 100 us supply ramp | at most 1000 us | 134.8 us | 865 us | slow_cold | startup | extracted core |
 | iq | quiescent current at 10 uA load | at most 5 uA | 3.64 uA | 1.36 uA | tt | iq | extracted core |
@@ -66,7 +66,7 @@ The project holds these rows of its own:
 | ilim_ripple_pct | peak to peak of the limited current over its mean, VOUT shorted through 0.1 Ohm | at most 5 % | 0.0114 % | slow_cold | short | extracted core |
 | recover_us | release of the short to within 10 mV of regulation | at most 1000 us | 56.6 us | tt | short | extracted core |
 | ilim_pm_deg | phase margin of the limit loop with VOUT shorted | at least 45 deg | 54.5 deg | fast_hot | ilim_loop | extracted core |
-| peak_iin_ma | peak input current of the start-up ramp | at most 40 mA | 36.3 mA | fast_hot | startup | extracted core |
+| peak_iin_ma | peak input current of the 100 us start-up ramp | at most 40 mA | 36.3 mA | fast_hot | startup | extracted core |
 | iq_dropout | input current less the load at 10 uA, worst from 1.5 V down to 1.1 V | at most 25 uA | 19.4 uA | fast_hot | dropout | extracted core |
 | iq_dropout_rise | at 10 mA, the rise of input current less the load over its 1.5 V value | at most 25 uA | 4.76 uA | slow_cold | dropout | extracted core |
 | dropout (stretch) | VIN - VOUT at 10 mA where VOUT has fallen 1 % | at most 300 mV | 118.7 mV | fast_hot | dropout | extracted core |
