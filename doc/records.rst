@@ -136,23 +136,24 @@ onset stays above the 10 mA full load for IBIAS of 70 nA and more at tt.
 CPU time of the CI run
 ----------------------
 
-.ci/run ran on three clean clones of this change with an empty HOME, one after the other on
-8 cores: 886 s (6,207 CPU seconds of user time, 120 of system time), 955 s (6,690 and 127) and,
-on the final commit, 935 s (6,496 and 123), for all that it ran (pytest, the core drawn and
-extracted, and both sign-off runs with their planted faults). All three gave the same figures in
-spec/values.csv, signoff/kaylo.toml ended SIGNOFF OPEN (op_fallbacks, pending) and
-signoff/kaylo_core.toml SIGNOFF PASS. The tables below are from the last run. .ci/run prints
-them with kaylo/cpu_table.py, which takes each run's time from the first to the last file it
-wrote. Each run is one single-threaded ngspice process or a script around one, but eight ran at
-once, so the seconds are wall time under load rather than CPU time. They compare benches within
-the run. The planted faults (50 s in kaylo, 7 s in kaylo_core) run outside these tables.
+.ci/run ran on a clean clone of main beside the project, with an empty HOME and CI=true, on
+8 cores after the change to the datasheet's operating conditions and inrush note. It took 905 s
+(6,318 CPU seconds of user time, 123 of system time) for all that it ran (pytest, the core drawn
+and extracted, and both sign-off runs with their planted faults). signoff/kaylo.toml ended
+SIGNOFF OPEN (op_fallbacks, pending) and signoff/kaylo_core.toml SIGNOFF PASS. The tables below
+are from that run. The three clean-clone runs of the limit's repair took 886 to 955 s. .ci/run
+prints the tables with kaylo/cpu_table.py, which takes each run's time from the first to the
+last file it wrote. Each run is one single-threaded ngspice process or a script around one, but
+eight ran at once, so the seconds are wall time under load rather than CPU time. They compare
+benches within the run. The planted faults (46 s in kaylo, 8 s in kaylo_core) run outside these
+tables.
 
-Against the run before this change (1,191 s, 6,512 CPU s user), the ilim bench fell from 1,684 to
-586 s (14.0 to 4.9 s a run) and the faults from 420 to 50 s, because the limit's planted fault is
-now caught by one reg run at tt. The stab bench took 4,330 s against 2,854 s (12.0 against 7.9 s
-a run) with no change to its deck. We did not trace that rise; each of its three operating points
-a run needs gmin or source stepping (doc/failures.rst, "Fresh operating point, second attempt"),
-and the circuit changed around them.
+Against the run before the limit's repair (1,191 s, 6,512 CPU s user), the ilim bench fell from
+1,684 to 513 s (14.0 to 4.3 s a run) and the faults from 420 to 46 s, because the limit's planted
+fault is now caught by one reg run at tt. The stab bench took 4,236 s against 2,854 s (11.8
+against 7.9 s a run) with no change to its deck. We did not trace that rise; each of its three
+operating points a run needs gmin or source stepping (doc/failures.rst, "Fresh operating point,
+second attempt"), and the circuit changed around them.
 
 signoff/kaylo.toml:
 
@@ -165,71 +166,71 @@ signoff/kaylo.toml:
      - Seconds a run
    * - stab
      - 360
-     - 4330
-     - 12.0
+     - 4236
+     - 11.8
    * - trim
      - 120
-     - 786
-     - 6.6
+     - 832
+     - 6.9
    * - ilim
      - 120
-     - 586
-     - 4.9
-   * - model
-     - 3
-     - 133
-     - 44.3
+     - 513
+     - 4.3
    * - offset
      - 40
-     - 130
-     - 3.3
+     - 151
+     - 3.8
+   * - model
+     - 3
+     - 121
+     - 40.4
    * - short
      - 3
-     - 66
-     - 22.1
+     - 59
+     - 19.8
    * - startup
      - 3
-     - 63
-     - 20.9
+     - 52
+     - 17.2
    * - ilim_loop
      - 3
-     - 43
-     - 14.2
+     - 37
+     - 12.2
    * - op
      - 3
-     - 31
-     - 10.5
+     - 29
+     - 9.8
    * - dropout
-     - 3
-     - 27
-     - 9.0
-   * - noise
      - 3
      - 25
      - 8.2
+   * - noise
+     - 3
+     - 18
+     - 6.0
    * - step
      - 3
-     - 17
-     - 5.8
+     - 14
+     - 4.6
    * - iq
      - 1
-     - 10
-     - 10.2
+     - 7
+     - 6.7
    * - psrr
      - 3
-     - 8
-     - 2.5
+     - 7
+     - 2.2
    * - copy
      - 3
-     - 7
-     - 2.5
+     - 6
+     - 2.1
    * - reg
      - 3
-     - 6
-     - 1.9
+     - 5
+     - 1.8
    * - all
      - 674
-     - 6269
+     - 6112
      - 
 
 signoff/kaylo_core.toml:
@@ -243,17 +244,17 @@ signoff/kaylo_core.toml:
      - Seconds a run
    * - stab
      - 9
-     - 133
-     - 14.8
+     - 125
+     - 13.9
    * - rules
      - 3
-     - 50
-     - 16.5
+     - 49
+     - 16.4
    * - centroids
      - 3
      - 5
-     - 1.6
+     - 1.5
    * - all
      - 15
-     - 187
+     - 179
      - 

@@ -201,7 +201,7 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | Command | What it does |
 |---|---|
 | `make sim` | draws and extracts the core if needed, then every bench of the regulator at the typical corner, printing its figures |
-| `make test` | what CI runs: the divider netlist against its generator, the core drawn and extracted, pytest, then `signoff run` on every configuration in signoff/; three .ci/run on clean clones of this change took 886 to 955 s of wall time on 8 cores (6,200 to 6,700 CPU seconds), the last 935 s |
+| `make test` | what CI runs: the divider netlist against its generator, the core drawn and extracted, pytest, then `signoff run` on every configuration in signoff/; the last .ci/run, on a clean clone, took 905 s of wall time on 8 cores (6,318 CPU seconds of user time) |
 
 The model bench runs on its own with `signoff sim signoff/kaylo.toml model --corner tt`, and
 `make model-grid`, `make model-yield` and
